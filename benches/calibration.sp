@@ -1,0 +1,96 @@
+coifa calibration with the verilated controller
+.include ../spice/coifa.spice
+
+* supply ramp, bench current, common mode
+vsupply vdd 0 pwl(0 0 1u {vdd})
+ibench 0 ibias 10u
+vcm vcm_src 0 0.45
+rcm vcm_src vcm 100
+
+* follower at 0.45 v, 2 pf and 20 kohm load
+vin in_src 0 0.45
+rin in_src inp 100
+rfb out inn 100
+cload out 0 2p
+rload out 0 20k
+
+xdut inp inn out vcm ibias cal hold strobe
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimp6 trimp7
++ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7
++ comp vdd 0 coifa
+
+* 5 mhz clock, reset released at the end of the supply ramp, start tied high, gamma0 = 5
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+vrst rst_n 0 pwl(0 0 1.1u 0 1.101u {vdd})
+vstart start 0 {vdd}
+vgamma2 gamma2 0 {vdd}
+vgamma1 gamma1 0 0
+vgamma0 gamma0 0 {vdd}
+
+* controller
+abits [clk rst_n start gamma2 gamma1 gamma0 comp] [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+actrl [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp] [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] ctrl
+.model ctrl d_cosim simulation="$ROOT/build/rtl/coifa_ctrl_cosim.so" delay=100p
+alevels [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] [c_cal c_hold c_strobe c_trimp7 c_trimp6 c_trimp5 c_trimp4 c_trimp3 c_trimp2 c_trimp1 c_trimp0 c_trimn7 c_trimn6 c_trimn5 c_trimn4 c_trimn3 c_trimn2 c_trimn1 c_trimn0 code8 code7 code6 code5 code4 code3 code2 code1 code0 done range_err] tolevels
+.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* controller outputs reach the pins through kit buffers
+xbuf_cal c_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xbuf_hold c_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+xbuf_strobe c_strobe 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbuf_trimp0 c_trimp0 0 0 vdd vdd trimp0 sky130_fd_sc_hd__buf_2
+xbuf_trimp1 c_trimp1 0 0 vdd vdd trimp1 sky130_fd_sc_hd__buf_2
+xbuf_trimp2 c_trimp2 0 0 vdd vdd trimp2 sky130_fd_sc_hd__buf_2
+xbuf_trimp3 c_trimp3 0 0 vdd vdd trimp3 sky130_fd_sc_hd__buf_2
+xbuf_trimp4 c_trimp4 0 0 vdd vdd trimp4 sky130_fd_sc_hd__buf_2
+xbuf_trimp5 c_trimp5 0 0 vdd vdd trimp5 sky130_fd_sc_hd__buf_2
+xbuf_trimp6 c_trimp6 0 0 vdd vdd trimp6 sky130_fd_sc_hd__buf_2
+xbuf_trimp7 c_trimp7 0 0 vdd vdd trimp7 sky130_fd_sc_hd__buf_2
+xbuf_trimn0 c_trimn0 0 0 vdd vdd trimn0 sky130_fd_sc_hd__buf_2
+xbuf_trimn1 c_trimn1 0 0 vdd vdd trimn1 sky130_fd_sc_hd__buf_2
+xbuf_trimn2 c_trimn2 0 0 vdd vdd trimn2 sky130_fd_sc_hd__buf_2
+xbuf_trimn3 c_trimn3 0 0 vdd vdd trimn3 sky130_fd_sc_hd__buf_2
+xbuf_trimn4 c_trimn4 0 0 vdd vdd trimn4 sky130_fd_sc_hd__buf_2
+xbuf_trimn5 c_trimn5 0 0 vdd vdd trimn5 sky130_fd_sc_hd__buf_2
+xbuf_trimn6 c_trimn6 0 0 vdd vdd trimn6 sky130_fd_sc_hd__buf_2
+xbuf_trimn7 c_trimn7 0 0 vdd vdd trimn7 sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(out) v(inp) v(vcm) v(vdd) v(comp) v(cal) v(strobe) v(c_cal) v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
+tran 1n 67u 0 1n
+
+let offset = v(out) - v(inp)
+
+* pre-trim offset at code 0 in the wait before cal rises
+meas tran pre avg offset from=11u to=13.5u
+let offset_pre_uv = pre * 1e6
+echo "offset_pre_uv = $&offset_pre_uv"
+
+meas tran t_cal when v(c_cal)=0.8 rise=1
+meas tran t_done when v(done)=0.8 rise=1
+let cycles = floor((t_done - t_cal) / 200n + 0.5)
+echo "cycles = $&cycles"
+
+* frozen code and its offset, from 1 us after done
+let t_from = t_done + 1u
+let t_to = t_done + 3u
+meas tran supply avg v(vdd) from=$&t_from to=$&t_to
+let magnitude = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7)
+let codev = magnitude * (1 - 2*v(code8)/supply) / supply
+meas tran code_end avg codev from=$&t_from to=$&t_to
+meas tran error_flag max v(range_err) from=$&t_from to=$&t_to
+meas tran post avg offset from=$&t_from to=$&t_to
+let code = floor(code_end + 0.5)
+let range_err = floor(error_flag / supply + 0.5)
+let offset_uv = post * 1e6
+echo "code = $&code"
+echo "range_err = $&range_err"
+echo "offset_uv = $&offset_uv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.dat v(out) v(vcm) v(comp) v(strobe) v(cal) codev
+.endc
+.end

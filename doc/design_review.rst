@@ -1,0 +1,61 @@
+Design review
+=============
+
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows.
+
+Figures come from the schematic with estimated wire loads. Each names the command that produced it, run from the project root after ``make cosim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - DR1
+     - The phase budget counted only the output pole. The folded node, the PMOS mirror doublet and the series input switch gave an estimated 43° to 48° of follower margin at ff_hot, where the MIM capacitor is 12% low.
+     - serious
+     - Phase budget with every pole named, 50 µA in each cascode branch, one DAC cascode a bit, series switches sized at ss_cold. The built core uses a 300 µm² pair at L = 1 µm, Cc = 1.35 pF and Rz about 2.3 kΩ (see the phase margin note).
+     - ``signoff sim signoff/coifa.toml loop --corner ff_hot`` and ``--corner ss_cold``: FF_HOT_PM and SS_COLD_PM. Extracted core still to come.
+   * - DR2
+     - An NMOS-input StrongARM runs in weak inversion at 0.45 V at ss_cold and decides in 100 ns to 300 ns, later than the sampling edge.
+     - serious
+     - PMOS-input StrongARM (``pfet_01v8_lvt`` pair over a clocked PMOS tail) with an SR latch.
+     - ``signoff sim signoff/coifa.toml comparator --corner ss_cold``: SS_COLD_DECIDE. The same bench runs at every corner in ``signoff run`` (row comparator_decision).
+   * - DR3
+     - A trim reach of 6.5 mV against a pre-trim sigma of 2.0 mV covers 2.7 sigma, and one of the 30 fixed samples misses the 20% margin with odds of 18%.
+     - serious
+     - Pre-trim sigma at most 1.35 mV and a reach of at least 6.8 mV at ss_cold.
+     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover SS_COLD_COVER (sample SS_COLD_SAMPLE, limit 1.2), worst pre-trim offset SS_COLD_PRE mV, reach SS_COLD_REACH mV.
+   * - DR4
+     - One LSB of dither, one LSB of DNL and the comparator offset over the release gain add to 82 µV at tt and 104 µV at ss_hot, above the stretch row.
+     - minor
+     - DNL at most 0.5 LSB at the major carries.
+     - ``calibration`` at ss_hot with both mismatch samples in ``signoff run`` (row offset_cal_stretch). The DNL run at the carries and the model bench are not built yet and are listed in the pending list.
+   * - DR5
+     - With a starting step below 16 LSB, or a first decision counted as a reversal, the controller freezes at wrong codes or raises a false range error.
+     - minor
+     - The first decision never halves the step, pin values below 4 act as 4, a freeze wins over the step limit on the same step, and the limit is 27 steps.
+     - The controller's own bench over every offset and every gamma0 comes with the real-number model. It is not built yet and is listed in the pending list (row logic_bench).
+   * - DR6
+     - The two fixed mismatch samples can share a sign, so that no calibration exercises the other DAC.
+     - minor
+     - Report the sign of the pre-trim offset of the nominal circuit and of both samples.
+     - ``signoff sim signoff/coifa.toml calibration --corner tt --samples 2``: nominal NOM_PRE µV, sample 1 S1_PRE µV, sample 2 S2_PRE µV. The pre-trim offsets of both samples at the other corners are in the next row.
+   * - DR7
+     - Reset released during the supply ramp calibrates an amplifier whose bias is not up.
+     - minor
+     - The controller waits 64 clocks with ``cal`` low after reset release.
+     - ``calibration`` at every corner with ``rst_n`` released at the end of the 1 µs supply ramp.
+   * - DR8
+     - About 20 calibration transients may not fit the CI time.
+     - minor
+     - One DAC cascode a bit, a 1 ns time step limit and a transient that ends after the frozen code's offset is measured.
+     - One calibration run at tt takes CAL_TIME on one thread, and the whole CI took CI_TIME (README).
+   * - R2.1
+     - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
+     - minor
+     - None in the project. The sample count of the two mismatch rows belongs to the locked limits. The signs are read from every run, and the pending list keeps the case open because no check fails when the two samples come to share a sign.
+     - ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners: SIGN_TABLE.

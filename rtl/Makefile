@@ -1,0 +1,38 @@
+RTL     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD   := $(abspath $(RTL)/../build/rtl)
+SOURCES := $(RTL)/coifa_ctrl.sv
+WRAPPER := $(RTL)/coifa_ctrl_cosim.sv
+LIBRARY := $(BUILD)/coifa_ctrl_cosim.so
+
+NGSPICE   ?= ngspice
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+
+.PHONY: all cosim lint synth clean
+
+all: lint synth cosim
+
+cosim: $(LIBRARY)
+
+# the wrapper is copied to a .v name because vlnggen names the library after its first .v argument.
+# vlnggen exits with status 0 when Verilator fails, which is why the library itself is checked.
+$(LIBRARY): $(WRAPPER) $(SOURCES) $(RTL)/Makefile
+	rm -rf $(BUILD)/coifa_ctrl_cosim_obj_dir $@
+	mkdir -p $(BUILD)
+	cp $(WRAPPER) $(BUILD)/coifa_ctrl_cosim.v
+	cd $(BUILD) && $(NGSPICE) vlnggen coifa_ctrl_cosim.v $(SOURCES) </dev/null >vlnggen.log 2>&1 || true
+	@if [ ! -f $@ ] || grep -q -e '-march=native' $(BUILD)/vlnggen.log; then \
+	    cat $(BUILD)/vlnggen.log; rm -f $@; echo "cosim build failed" >&2; exit 1; fi
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module coifa_ctrl_cosim $(WRAPPER) $(SOURCES)
+
+# abc can hang with a long TMPDIR
+synth:
+	mkdir -p $(BUILD)
+	cd $(BUILD) && TMPDIR=/tmp $(YOSYS) -q -l synth.log -p \
+	    'read_slang $(SOURCES); synth -top coifa_ctrl; check -assert; select -assert-none t:*dlatch* t:*DLATCH*; stat' \
+	    </dev/null
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,26 @@
+module coifa_ctrl_cosim (
+    input  logic [6:0]  pins_in,
+    output logic [29:0] pins_out
+);
+
+  // pins_in  = {clk, rst_n, start, gamma0[2:0], comp}
+  // pins_out = {cal, hold, strobe, trimp[7:0], trimn[7:0], code[8:0], done, range_err}
+  // d_cosim takes the bits of a vector from its msb, so the instance lists its nodes in these orders.
+
+  coifa_ctrl controller (
+      .clk      (pins_in[6]),
+      .rst_n    (pins_in[5]),
+      .start    (pins_in[4]),
+      .gamma0   (pins_in[3:1]),
+      .comp     (pins_in[0]),
+      .cal      (pins_out[29]),
+      .hold     (pins_out[28]),
+      .strobe   (pins_out[27]),
+      .trimp    (pins_out[26:19]),
+      .trimn    (pins_out[18:11]),
+      .code     (pins_out[10:2]),
+      .done     (pins_out[1]),
+      .range_err(pins_out[0])
+  );
+
+endmodule

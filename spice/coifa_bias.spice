@@ -1,0 +1,39 @@
+.subckt coifa_bias ibias vbp vbpc vbnc vbt vdd vss
+
+* bench current into the nmos reference
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* pmos reference, one fifth of the tail density
+xmirp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* nmos cascode gate, a weak diode that leaves the sinks about 0.25 V
+xcopc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdioc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pmos cascode gate from a fifth-current replica of the load stack
+* the gap of 0.18 V between the replica load and cascode gates tracks the lvt cascode, whose threshold bounds the mirror-side headroom
+xdegc1 vdd rc1 vdd sky130_fd_pr__res_high_po w=2 l=36
+xdegc2 rc1 rc2 vdd sky130_fd_pr__res_high_po w=2 l=36
+xdegc3 rc2 rc3 vdd sky130_fd_pr__res_high_po w=2 l=36
+xdegc4 rc3 rc4 vdd sky130_fd_pr__res_high_po w=2 l=36
+xdegc5 rc4 rc5 vdd sky130_fd_pr__res_high_po w=2 l=36
+xloadc rc6 vbpl rc5 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=1 ad=1.91 as=1.91 pd=13.8 ps=13.8
+xcasc vbpl vbpc rc6 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xgap1 vbpl rg1 vdd sky130_fd_pr__res_high_po w=2 l=36
+xgap2 rg1 rg2 vdd sky130_fd_pr__res_high_po w=2 l=36
+xgap3 rg2 vbpc vdd sky130_fd_pr__res_high_po w=2 l=36
+xmirpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* trim reference, 512 dac units fed by a copy of the bench current
+* the copy is long because its match sets the trim range of every sample
+* the reference holds half of the 1022 units on vbt, so the line settles within 10 us of power-up
+xmirt vbt ibias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=8.5 ad=3.94 as=3.94 pd=27.8 ps=27.8
+xunit vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 mult=512 m=512 ad=0.23 as=0.23 pd=2.18 ps=2.18
+
+* wire loads
+cvbp vbp vss 5f
+cvbpc vbpc vss 5f
+cvbnc vbnc vss 5f
+cvbt vbt vss 5f
+.ends coifa_bias

@@ -1,0 +1,39 @@
+.subckt coifa_stage1 gp gn v1 foldp foldn vbp vbpc vbn vbnc vdd vss
+
+* tail, no cascode for the headroom at 0.7 V input
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=29 as=29 pd=102 ps=102
+
+* input pair, wells on the common source, 300 um2 a device for the offset
+* l = 1 keeps the common-source pole, above which the signal goes through the mirror alone, clear of the crossover
+xinp foldp gp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=12 ad=87 as=87 pd=307 ps=307
+xinn foldn gn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=12 ad=87 as=87 pd=307 ps=307
+
+* folding sinks, 75 uA each, long for the offset
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=4 nf=4 ad=21.8 as=21.8 pd=77.3 ps=77.3
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=4 nf=4 ad=21.8 as=21.8 pd=77.3 ps=77.3
+
+* nmos cascodes, l = 1 for the first-stage gain
+xcasp v1 vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
+xcasn mirror vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
+
+* pmos cascodes, wide for a low saturation voltage
+xpcasp v1 vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=12 ad=34.8 as=34.8 pd=127 ps=127
+xpcasn mirror vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=12 ad=34.8 as=34.8 pd=127 ps=127
+
+* pmos loads, gates on the mirror side, small for a fast mirror
+* lvt and 6 kohm of degeneration, because a 1.7 V supply leaves no room for a standard-vt load under 0.4 V of drop
+xloadp loadp mirror degp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=33.2 ps=33.2
+xloadn loadn mirror degn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=33.2 ps=33.2
+xdegp vdd degp vdd sky130_fd_pr__res_high_po w=2 l=36
+xdegn vdd degn vdd sky130_fd_pr__res_high_po w=2 l=36
+* bypass so that the degeneration sets the dc match but not the mirror pole
+xbypp degp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xbypn degn vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* wire loads
+ctail tail vss 10f
+cfoldp foldp vss 10f
+cfoldn foldn vss 10f
+cmirror mirror vss 5f
+cv1 v1 vss 5f
+.ends coifa_stage1

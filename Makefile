@@ -13,12 +13,19 @@ cosim:
 rtl:
 	$(MAKE) -C rtl lint synth
 
-# one calibration at the typical corner
+# calibration at the typical corner: the nominal circuit and mismatch samples 1 and 2
 calibrate: cosim
-	$(SIGNOFF) sim $(CONFIG) calibration --corner tt
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 2 -j 3
+	@for run in tt tt_sample_1 tt_sample_2; do \
+	  n=$$(grep -cE '^(offset_pre_uv|code|cycles|offset_uv) *=' $(RUNS)/$$run/run.log); \
+	  [ "$$n" = 4 ] || { echo "$$run: a figure is missing from its log"; exit 1; }; \
+	  printf '%-12s' $$run; \
+	  grep -E '^(offset_pre_uv|code|cycles|offset_uv) *=' $(RUNS)/$$run/run.log | tr -s ' ' | tr '\n' ' '; echo; \
+	done
 
 plot: calibrate
-	$(PYTHON) scripts/plot_calibration.py $(RUNS)/tt/calibration.dat doc/calibration_tt.png
+	$(PYTHON) scripts/plot_calibration.py $(RUNS)/tt_sample_2/calibration.dat doc/calibration_tt.png \
+	  --title 'Calibration at tt, mismatch sample 2'
 
 # the whole sign-off; signoff/pending lists what is still open
 test: cosim rtl

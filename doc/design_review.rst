@@ -18,17 +18,17 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - The phase budget counted only the output pole. The folded node, the PMOS mirror doublet and the series input switch gave an estimated 43° to 48° of follower margin at ff_hot, where the MIM capacitor is 12% low.
      - serious
      - Phase budget with every pole named, 50 µA in each cascode branch, one DAC cascode a bit, series switches sized at ss_cold. The built core uses a 300 µm² pair at L = 1 µm, Cc = 1.35 pF and Rz about 2.3 kΩ (see the phase margin note).
-     - ``signoff sim signoff/coifa.toml loop --corner ff_hot`` and ``--corner ss_cold``: FF_HOT_PM and SS_COLD_PM. Extracted core still to come.
+     - ``signoff sim signoff/coifa.toml loop --corner ff_hot`` and ``--corner ss_cold``: 68.8° at ff_hot and 92.6° at ss_cold (limit 60°). Extracted core still to come.
    * - DR2
      - An NMOS-input StrongARM runs in weak inversion at 0.45 V at ss_cold and decides in 100 ns to 300 ns, later than the sampling edge.
      - serious
      - PMOS-input StrongARM (``pfet_01v8_lvt`` pair over a clocked PMOS tail) with an SR latch.
-     - ``signoff sim signoff/coifa.toml comparator --corner ss_cold``: SS_COLD_DECIDE. The same bench runs at every corner in ``signoff run`` (row comparator_decision).
+     - ``signoff sim signoff/coifa.toml comparator --corner ss_cold``: 2.50 ns (limit 20 ns). The same bench runs at every corner in ``signoff run`` (row comparator_decision).
    * - DR3
      - A trim reach of 6.5 mV against a pre-trim sigma of 2.0 mV covers 2.7 sigma, and one of the 30 fixed samples misses the 20% margin with odds of 18%.
      - serious
      - Pre-trim sigma at most 1.35 mV and a reach of at least 6.8 mV at ss_cold.
-     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover SS_COLD_COVER (sample SS_COLD_SAMPLE, limit 1.2), worst pre-trim offset SS_COLD_PRE mV, reach SS_COLD_REACH mV.
+     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover 3.35 (sample 12, limit 1.2), pre-trim offsets from −2.03 mV to +2.31 mV with a sigma of 1.08 mV, and a reach from 7.42 mV to 8.21 mV.
    * - DR4
      - One LSB of dither, one LSB of DNL and the comparator offset over the release gain add to 82 µV at tt and 104 µV at ss_hot, above the stretch row.
      - minor
@@ -43,7 +43,7 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - The two fixed mismatch samples can share a sign, so that no calibration exercises the other DAC.
      - minor
      - Report the sign of the pre-trim offset of the nominal circuit and of both samples.
-     - ``signoff sim signoff/coifa.toml calibration --corner tt --samples 2``: nominal NOM_PRE µV, sample 1 S1_PRE µV, sample 2 S2_PRE µV. The pre-trim offsets of both samples at the other corners are in the next row.
+     - ``signoff sim signoff/coifa.toml calibration --corner tt --samples 2``: −2.1 µV for the nominal circuit, −780.5 µV for sample 1 and +1600.7 µV for sample 2. The pre-trim offsets of both samples at the other corners are in the next row.
    * - DR7
      - Reset released during the supply ramp calibrates an amplifier whose bias is not up.
      - minor
@@ -53,9 +53,18 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - About 20 calibration transients may not fit the CI time.
      - minor
      - One DAC cascode a bit, a 1 ns time step limit and a transient that ends after the frozen code's offset is measured.
-     - One calibration run at tt takes CAL_TIME on one thread, and the whole CI took CI_TIME (README).
+     - One calibration run at tt takes about 2 min 20 s on one thread, and the whole CI took CI_TIME (README).
    * - R2.1
      - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
      - minor
      - None in the project. The sample count of the two mismatch rows belongs to the locked limits. The signs are read from every run, and the pending list keeps the case open because no check fails when the two samples come to share a sign.
-     - ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners: SIGN_TABLE.
+     - ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners: sample 1 and sample 2 have opposite signs at every corner.
+
+       ======= ========== ==========
+       corner  sample 1   sample 2
+       ======= ========== ==========
+       tt      −780.5 µV  +1600.7 µV
+       ss_cold −566.9 µV  +1914.2 µV
+       ss_hot  −594.8 µV  +1649.4 µV
+       ff_hot  −1217.2 µV +1060.7 µV
+       ======= ========== ==========

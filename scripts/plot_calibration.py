@@ -44,7 +44,8 @@ def plot(run, output, title):
 
     axes[0].plot(cycles, (run["v(out)"] - run["v(vcm)"]) * 1e3, linewidth=0.6)
     axes[0].set_ylabel("out - vcm (mV)")
-    axes[0].set_ylim(-60, 60)
+    # the offset is a few mV; switching spikes run off this scale
+    axes[0].set_ylim(-4, 4)
 
     axes[1].step(cycles, run["codev"], where="post", linewidth=0.8)
     axes[1].set_ylabel("trim code")

@@ -1,0 +1,106 @@
+# COIFA
+
+COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −40 °C to 105 °C that removes its own input offset at power-up. A folded-cascode first stage with a low-threshold PMOS pair drives a Miller-compensated common-source output stage. Two binary-weighted current DACs inject trim current into the folded nodes. During calibration both input gates go to the common-mode pin, a StrongARM comparator compares the output with that pin, and a sign-error LMS controller in SystemVerilog steps a signed 9-bit trim code until it freezes. The amplifier drives 2 pF in parallel with 20 kΩ near ground.
+
+## Block diagram
+
+```
+  inp ─┐                                          ┌────────────────────┐
+  inn ─┤ coifa_switches ── gp, gn ──►┌──────────┐ │    coifa_stage2    │
+  vcm ─┤ series, shunt and hold TGs  │ coifa_   │ │ Miller Cc + Rz     ├──┬──► out
+       └──────────▲──────────────────┤ stage1   ├►│ common source      │  │
+                  │ cal hold         │ folded   │ └────────────────────┘  │
+                  │                  │ cascode  │                         │
+ ibias ─► coifa_bias ─ vbp vbpc ────►│          │          ┌──────────────▼───┐
+          (trim reference vbt)       └─┬──────┬─┘          │ coifa_comparator │◄── vcm
+                    │            foldp │      │ foldn      │ StrongARM + SR   │
+                    │      ┌───────────┴─┐ ┌──┴──────────┐ └───┬──────────▲───┘
+                    └─────►│coifa_trimdac│ │coifa_trimdac│     │ comp     │ strobe
+                           └──────▲──────┘ └──────▲──────┘     │          │
+                              trimp[7:0]      trimn[7:0]       │          │
+                           ┌──────┴───────────────┴────────────▼──────────┴───┐
+  clk rst_n start gamma0 ─►│ coifa_ctrl (sign-error LMS, SystemVerilog)        ├─► code done range_err
+                           └───────────────────────────────────────────────────┘
+```
+
+`coifa_core` holds `coifa_stage1` and both DACs. It is the cell that will be drawn.
+
+## Results
+
+Every row of the specification with its limit and the worst figure over its corners. All figures come from the schematic with estimated wire loads, because no block is drawn yet. The run is `make test`, which ends in `signoff run signoff/coifa.toml`, on a clean clone on 2026-12-25.
+
+RESULTS_TABLE
+
+The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
+
+## Calibration at the typical corner
+
+`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, and prints their figures.
+
+| Run | Pre-trim offset | Frozen code | Cycles | Calibrated offset |
+|---|---|---|---|---|
+| nominal | −2.1 µV | 0 | 100 | −2.1 µV |
+| sample 1 | −780.5 µV | −22 | 82 | +9.4 µV |
+| sample 2 | +1600.7 µV | +46 | 109 | −0.6 µV |
+
+The two samples have pre-trim offsets of opposite sign, so both DACs are exercised. In the trim testbench they keep opposite signs at ss_cold, ss_hot and ff_hot as well (see the design review). Nothing yet fails if they come to share a sign, and that case stays in `signoff/pending`.
+
+![Calibration of mismatch sample 2 at tt](doc/calibration_tt.png)
+
+The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`. The output sits 1.6 mV above vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
+
+## Usage
+
+Two commands do the whole set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make calibrate` | builds the cosimulation library of the controller and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
+| `make test` | builds the controller from source, lints and synthesises it, prints `signoff/pending` and runs `signoff run signoff/coifa.toml` |
+
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took CI_TIME on 8 cores. One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; it runs every testbench at every corner and judges the figures against the locked limits |
+| ngspice 45 | every testbench, with the controller in `d_cosim` |
+| Verilator | builds the controller for `d_cosim` (through ngspice's `vlnggen`) and lints it |
+| Yosys with `read_slang` | synthesis check of the controller |
+| SKY130 PDK under `$PDK_ROOT` | transistor models and the `sky130_fd_sc_hd` cells that drive the switches and the trim bits |
+| Python 3 with matplotlib | `make plot` only, outside CI |
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| coifa_bias | `spice/coifa_bias.spice` | sink, cascode and load bias from the 10 µA bench current, and the trim reference |
+| coifa_stage1 | `spice/coifa_stage1.spice` | `pfet_01v8_lvt` pair with its well on the common source, 50 µA tail, 75 µA sinks, degenerated lvt loads |
+| coifa_trimdac | `spice/coifa_trimdac.spice` | 8-bit binary PMOS current DAC, one cascode a bit, NMOS steering |
+| coifa_core | `spice/coifa_core.spice` | stage 1 and both DACs |
+| coifa_stage2 | `spice/coifa_stage2.spice` | common-source output, 1.35 pF MIM Miller capacitor and a `res_high_po` nulling resistor |
+| coifa_comparator | `spice/coifa_comparator.spice` | lvt preamplifier, PMOS-input StrongARM and SR latch |
+| coifa_switches | `spice/coifa_switches.spice` | input, calibration and hold transmission gates with kit-cell drives |
+| coifa | `spice/coifa.spice` | the top |
+| coifa_ctrl | `rtl/coifa_ctrl.sv` | the calibration controller |
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 V to 1.9 V, ground |
+| inp, inn | analog input | 0.2 V to 0.7 V in use |
+| out | analog output | 2 pF in parallel with 20 kΩ to ground |
+| vcm | analog input | 0.45 V calibration common mode and comparator threshold |
+| ibias | analog input | 10 µA bench current into an NMOS diode |
+| cal, hold, strobe | digital input | calibration switches and comparator clock, from the controller |
+| trimp0..7, trimn0..7 | digital input | DAC bits on the non-inverting and inverting folded nodes |
+| comp | digital output | comparator decision |
+
+The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
+
+Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+
+## References
+
+- J. C. Iglesias-Rojas, F. Gómez-Castañeda, J. A. Moreno-Cadenas, "Offset Reduction in Operational Amplifiers using Floating Gate Technology and LMS Algorithm", 8th International Conference on Electrical Engineering, Computing Science and Automatic Control, 2011, sections IV and V.
+- J. C. Iglesias Rojas, "Circuits for offset reduction in operational amplifiers by floating-gate CMOS technology in electron injection and tunnelling mode" (in Spanish), doctoral thesis, Cinvestav-IPN, 2017.

@@ -27,11 +27,33 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
 
 ## Results
 
-Every row of the specification with its limit and the worst figure over its corners. All figures come from the schematic with estimated wire loads, because no block is drawn yet. The run is `make test`, which ends in `signoff run signoff/coifa.toml`, on a clean clone on 2026-12-25.
+Every row of the specification with its limit and the worst figure over its corners. All figures come from the schematic with estimated wire loads, because no block is drawn yet. The run is `make test`, which ends in `signoff run signoff/coifa.toml`, on a clean clone on 2026-12-24.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| function_tt (calibrated offset, tt) | ≤ 150 µV | −2.1 µV | tt | schematic |
+| offset_cal | ≤ 150 µV | 24.9 µV | ff_hot | schematic (extracted core still to come) |
+| offset_cal_mismatch (2 samples) | ≤ 150 µV | 22.3 µV | ss_hot, sample 1 | schematic (extracted core still to come) |
+| cal_cycles | ≤ 250 | 118 | ff_hot | schematic (extracted core still to come) |
+| cal_cycles_mismatch (2 samples) | ≤ 250 | 127 | ss_hot, sample 2 | schematic (extracted core still to come) |
+| offset_pre (reported only) | none | −430 µV to +241 µV nominal | ff_hot, ss_cold | schematic |
+| offset_cal_stretch (stretch) | ≤ 100 µV | 24.9 µV | ff_hot | schematic |
+| trim_cover (30 samples) | ≥ 1.2 | 3.35 | ss_cold, sample 12 | schematic |
+| dc_gain | ≥ 80 dB | 87.8 dB | ff_hot | schematic |
+| ugf | ≥ 30 MHz | 41.0 MHz | ss_hot | schematic (extracted core still to come) |
+| phase_margin | ≥ 60° | 68.8° | ff_hot | schematic (extracted core still to come) |
+| settling | ≤ 100 ns | 61.2 ns | ss_hot | schematic (extracted core still to come) |
+| supply_power | ≤ 1.3 mW | 0.819 mW | tt | schematic |
+| startup | ≤ 10 µs | 0.96 µs | ss_cold | schematic |
+| drift (stretch) | ≤ 5 µV/°C | not measured, no testbench yet | | |
+| model_agreement | ≤ 2 codes | not built, pending | | |
+| logic_bench | 0 errors | not built, pending | | |
+| logic_reset | 0 unknown outputs | not built, pending | | |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | not built, pending | | |
+| logic_route | 0 violations | not built, pending | | |
+| comparator_decision (the project's own row) | ≤ 20 ns | 2.59 ns | ss_hot | schematic |
 
-The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
+The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
 
 ## Calibration at the typical corner
 
@@ -58,7 +80,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make calibrate` | builds the cosimulation library of the controller and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
 | `make test` | builds the controller from source, lints and synthesises it, prints `signoff/pending` and runs `signoff run signoff/coifa.toml` |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took CI_TIME on 8 cores. One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 302 s on 8 cores. One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
 
 ## Tools
 

@@ -67,6 +67,13 @@ let offset = v(out) - v(inp)
 meas tran pre avg offset from=11u to=13.5u
 let offset_pre_uv = pre * 1e6
 echo "offset_pre_uv = $&offset_pre_uv"
+* sign flags for the two mismatch samples (Design review, R2.1): 300 uV is about
+* 8 LSB of trim, so a flagged sample drives its own DAC well away from code 0
+* (gt and lt, because > and < redirect in the control language)
+let pre_pos = offset_pre_uv gt 300
+let pre_neg = offset_pre_uv lt -300
+echo "pre_pos = $&pre_pos"
+echo "pre_neg = $&pre_neg"
 
 meas tran t_cal when v(c_cal)=0.8 rise=1
 meas tran t_done when v(done)=0.8 rise=1

@@ -57,8 +57,8 @@ Figures come from the schematic with estimated wire loads. Each names the comman
    * - R2.1
      - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
      - minor
-     - None in the project. The sample count of the two mismatch rows belongs to the locked limits. The signs are read from every run, and the pending list keeps the case open because no check fails when the two samples come to share a sign.
-     - ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners: sample 1 and sample 2 have opposite signs at every corner.
+     - The sample count stays as locked. The calibration testbench flags a pre-trim offset above +300 µV (``pre_pos``) and one below −300 µV (``pre_neg``), about 8 LSB of trim, and the project's own rows ``cal_sample_positive`` and ``cal_sample_negative`` require each flag on exactly one of the two samples (mean 0.5) at all four corners, so the sign-off fails if the samples come to share a sign.
+     - The two rows in ``signoff run signoff/coifa.toml``. The pre-trim offsets of the two samples, from ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners, are clearly of opposite sign at every corner.
 
        ======= ========== ==========
        corner  sample 1   sample 2

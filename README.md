@@ -52,6 +52,8 @@ Every row of the specification with its limit and the worst figure over its corn
 | logic_setup_slack, logic_hold_slack | ≥ 0 ns | not built, pending | | |
 | logic_route | 0 violations | not built, pending | | |
 | comparator_decision (the project's own row) | ≤ 20 ns | 2.59 ns | ss_hot | schematic |
+| cal_sample_positive (the project's own row) | one of the two samples above +300 µV before trim | 0.5 (one of two) | every corner | schematic |
+| cal_sample_negative (the project's own row) | one of the two samples below −300 µV before trim | 0.5 (one of two) | every corner | schematic |
 
 The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
 
@@ -65,7 +67,7 @@ The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. In a clone wit
 | sample 1 | −780.5 µV | −22 | 82 | +9.4 µV |
 | sample 2 | +1600.7 µV | +46 | 109 | −0.6 µV |
 
-The two samples have pre-trim offsets of opposite sign, so both DACs are exercised. In the trim testbench they keep opposite signs at ss_cold, ss_hot and ff_hot as well (see the design review). Nothing yet fails if they come to share a sign, and that case stays in `signoff/pending`.
+The two samples have pre-trim offsets of opposite sign, so both DACs are exercised. In the trim testbench they keep opposite signs at ss_cold, ss_hot and ff_hot as well (see the design review). The project's own rows `cal_sample_positive` and `cal_sample_negative` make the sign-off fail if, at any corner, the two samples do not hold one pre-trim offset above +300 µV and one below −300 µV.
 
 ![Calibration of mismatch sample 2 at tt](doc/calibration_tt.png)
 

@@ -27,7 +27,7 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
 
 ## Results
 
-Every row of the specification with its limit and the worst figure over its corners. All figures come from the schematic with estimated wire loads, because no block is drawn yet. The run is `make test`, which ends in `signoff run signoff/coifa.toml`, on a clean clone on 2026-12-24.
+Every row of the specification with its limit and the worst figure over its corners. All figures come from the schematic with estimated wire loads, because no block is drawn yet. The run is `make test`, which ends in `signoff run signoff/coifa.toml`, on a clean clone on 2026-12-25.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make calibrate` | builds the cosimulation library of the controller and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
 | `make test` | builds the controller from source, lints and synthesises it, prints `signoff/pending` and runs `signoff run signoff/coifa.toml` |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 302 s on 8 cores. One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 283 s on 8 cores (clean clone, 2026-12-25). One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
 
 ## Tools
 

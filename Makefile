@@ -2,6 +2,8 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/coifa.toml
 RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
+# the four figures that make calibrate prints from each run's log
+FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
 .PHONY: all cosim rtl calibrate plot test clean
 
@@ -17,10 +19,10 @@ rtl:
 calibrate: cosim
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 2 -j 3
 	@for run in tt tt_sample_1 tt_sample_2; do \
-	  n=$$(grep -cE '^(offset_pre_uv|code|cycles|offset_uv) *=' $(RUNS)/$$run/run.log); \
+	  n=$$(grep -cE $(FIGURES) $(RUNS)/$$run/run.log); \
 	  [ "$$n" = 4 ] || { echo "$$run: a figure is missing from its log"; exit 1; }; \
 	  printf '%-12s' $$run; \
-	  grep -E '^(offset_pre_uv|code|cycles|offset_uv) *=' $(RUNS)/$$run/run.log | tr -s ' ' | tr '\n' ' '; echo; \
+	  grep -E $(FIGURES) $(RUNS)/$$run/run.log | tr -s ' ' | tr '\n' ' '; echo; \
 	done
 
 plot: calibrate

@@ -53,7 +53,7 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - About 20 calibration transients may not fit the CI time.
      - minor
      - One DAC cascode a bit, a 1 ns time step limit and a transient that ends after the frozen code's offset is measured.
-     - One calibration run at tt takes about 2 min 20 s on one thread, and the whole CI took 283 s on 8 cores (clean clone, 2026-12-25).
+     - One calibration run at tt takes about 2 min 20 s on one thread, and the whole CI took 319 s on 8 cores (clean clone, 2026-12-25).
    * - R2.1
      - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
      - minor

@@ -82,7 +82,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make calibrate` | builds the cosimulation library of the controller and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
 | `make test` | builds the controller from source, lints and synthesises it, prints `signoff/pending` and runs `signoff run signoff/coifa.toml` |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 283 s on 8 cores (clean clone, 2026-12-25). One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 319 s on 8 cores (clean clone of commit c771b3c, 2026-12-25; an earlier clean clone of the same design took 283 s). One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
 
 ## Tools
 

@@ -1,23 +1,14 @@
 coifa calibration with the verilated controller
 .include ../spice/coifa.spice
+.include amplifier.inc
 
-* supply ramp, bench current, common mode
+* supply ramp
 vsupply vdd 0 pwl(0 0 1u {vdd})
-ibench 0 ibias 10u
-vcm vcm_src 0 0.45
-rcm vcm_src vcm 100
 
-* follower at 0.45 v, 2 pf and 20 kohm load
+* follower at 0.45 v
 vin in_src 0 0.45
 rin in_src inp 100
 rfb out inn 100
-cload out 0 2p
-rload out 0 20k
-
-xdut inp inn out vcm ibias cal hold strobe
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimp6 trimp7
-+ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7
-+ comp vdd 0 coifa
 
 * 5 mhz clock, reset released at the end of the supply ramp, start tied high, gamma0 = 5
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
@@ -58,7 +49,7 @@ xbuf_trimn7 c_trimn7 0 0 vdd vdd trimn7 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(out) v(inp) v(vcm) v(vdd) v(comp) v(cal) v(strobe) v(c_cal) v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
+save v(out) v(inp) v(vcm) v(vdd) v(rst_n) v(comp) v(cal) v(strobe) v(c_cal) v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 tran 1n 67u 0 1n
 
 let offset = v(out) - v(inp)
@@ -79,6 +70,11 @@ meas tran t_cal when v(c_cal)=0.8 rise=1
 meas tran t_done when v(done)=0.8 rise=1
 let cycles = floor((t_done - t_cal) / 200n + 0.5)
 echo "cycles = $&cycles"
+
+* clocks from reset release to a trimmed part, the 64-clock wait included
+meas tran t_release when v(rst_n)=0.8 rise=1
+let cycles_from_reset = floor((t_done - t_release) / 200n + 0.5)
+echo "cycles_from_reset = $&cycles_from_reset"
 
 * frozen code and its offset, from 1 us after done
 let t_from = t_done + 1u

@@ -1,42 +1,14 @@
 coifa start-up and supply power
 .include ../spice/coifa.spice
+.include amplifier.inc
 
 * 1 us supply ramp with the bench current present from the start
 vsupply vdd 0 pwl(0 0 1u {vdd})
-ibench 0 ibias 10u
-vcm vcm_src 0 0.45
-rcm vcm_src vcm 100
 vin in_src 0 0.45
 rin in_src inp 100
 rfb out inn 100
-cload out 0 2p
-rload out 0 20k
 
-* controls idle
-rcal cal 0 1k
-rhold hold 0 1k
-rstrobe strobe 0 1k
-rp0 trimp0 0 1k
-rp1 trimp1 0 1k
-rp2 trimp2 0 1k
-rp3 trimp3 0 1k
-rp4 trimp4 0 1k
-rp5 trimp5 0 1k
-rp6 trimp6 0 1k
-rp7 trimp7 0 1k
-rn0 trimn0 0 1k
-rn1 trimn1 0 1k
-rn2 trimn2 0 1k
-rn3 trimn3 0 1k
-rn4 trimn4 0 1k
-rn5 trimn5 0 1k
-rn6 trimn6 0 1k
-rn7 trimn7 0 1k
-
-xdut inp inn out vcm ibias cal hold strobe
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimp6 trimp7
-+ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7
-+ comp vdd 0 coifa
+.include idle.inc
 
 .control
 set num_threads=1

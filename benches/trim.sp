@@ -1,17 +1,13 @@
 coifa trim reach in calibration hold, codes 0, +255 and -255
 .include ../spice/coifa.spice
+.include amplifier.inc
 
 .param codep=0 coden=0
 
 vsupply vdd 0 {vdd}
-ibench 0 ibias 10u
-vcm vcm_src 0 0.45
-rcm vcm_src vcm 100
 vin in_src 0 0.45
 rin in_src inp 100
 rfb out inn 100
-cload out 0 2p
-rload out 0 20k
 
 * calibration hold: gp on vcm, gn on the output
 vcal cal_drive 0 {vdd}
@@ -53,11 +49,6 @@ vn6 trimn6_drive 0 {coden*vdd}
 rn6 trimn6_drive trimn6 1k
 vn7 trimn7_drive 0 {coden*vdd}
 rn7 trimn7_drive trimn7 1k
-
-xdut inp inn out vcm ibias cal hold strobe
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimp6 trimp7
-+ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7
-+ comp vdd 0 coifa
 
 .control
 set num_threads=1

@@ -25,8 +25,14 @@ calibrate: cosim
 	  grep -E $(FIGURES) $(RUNS)/$$run/run.log | tr -s ' ' | tr '\n' ' '; echo; \
 	done
 
-plot: calibrate
-	$(PYTHON) scripts/plot_calibration.py $(RUNS)/tt_sample_2/calibration.dat doc/calibration_tt.png \
+# plotting packages go into a virtual environment of the build, so that nothing outside it changes
+VENV := build/venv
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib numpy
+
+plot: calibrate $(VENV)/bin/python
+	$(VENV)/bin/python scripts/plot_calibration.py $(RUNS)/tt_sample_2/calibration.dat doc/calibration_tt.png \
 	  --title 'Calibration at tt, mismatch sample 2'
 
 # the whole sign-off; signoff/pending lists what is still open

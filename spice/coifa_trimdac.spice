@@ -22,15 +22,23 @@ xc5 d5 vbc c5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xc6 d6 vbc c6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc7 d7 vbc c7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bit drives
-xi0 b0 vss vss vdd vdd n0 sky130_fd_sc_hd__inv_1
-xi1 b1 vss vss vdd vdd n1 sky130_fd_sc_hd__inv_1
-xi2 b2 vss vss vdd vdd n2 sky130_fd_sc_hd__inv_1
-xi3 b3 vss vss vdd vdd n3 sky130_fd_sc_hd__inv_1
-xi4 b4 vss vss vdd vdd n4 sky130_fd_sc_hd__inv_1
-xi5 b5 vss vss vdd vdd n5 sky130_fd_sc_hd__inv_1
-xi6 b6 vss vss vdd vdd n6 sky130_fd_sc_hd__inv_1
-xi7 b7 vss vss vdd vdd n7 sky130_fd_sc_hd__inv_1
+* bit drives: an inverter of two transistors a bit (0.65/0.15 and 1/0.15, standard vt)
+xin0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip0 n0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip1 n1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip2 n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip3 n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin4 n4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip4 n4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin5 n5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip5 n5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin6 n6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip6 n6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin7 n7 b7 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xip7 n7 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering, to the folded node when the bit is set and to ground when not
 * nmos because the folded node sits near 0.25 V; l = 0.5 keeps the off leakage well below an lsb when hot
@@ -51,7 +59,4 @@ xg5 vss n5 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 xg6 vss n6 d6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg7 vss n7 d7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cfold fold vss 5f
-cvbt vbt vss 3f
 .ends coifa_trimdac

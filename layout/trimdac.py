@@ -1,6 +1,6 @@
 """The two trim current DACs of coifa_core as one array, drawn with klayout.db.
 
-draw_trimdac(cell, x, y) draws into cell (flat) with the block's lower-left corner at
+draw_trimdac(cell, x, y, rot, mirror) draws into cell (flat) with the block's lower-left corner at
 (x, y) and returns its box and its pins; the core script calls it. Run alone,
 `python3 layout/trimdac.py [out.gds]` writes build/gds/coifa_trimpair.gds.
 
@@ -17,6 +17,8 @@ right, on mirror-image wires.
 """
 import os
 import sys
+
+import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (Canvas, box, cut_array, label, mos, new_layout, rect, stack, tap,  # noqa: E402
@@ -221,10 +223,33 @@ def _slice(c, bit, y_a, y_tap):
             "y_bar": y_bar}
 
 
-def draw_trimdac(cell, x=0.0, y=0.0, labels=True):
-    """Draws both DACs into cell with the block's lower-left corner at (x, y).
-    Returns {'box': DBox, 'pins': {name: (metal, DBox)}, 'grid': pattern()}. With labels,
-    the pins are labelled in cell (purpose 5); the core may label them itself instead."""
+def draw_trimdac(cell, x=0.0, y=0.0, rot=0, mirror=False, labels=True):
+    """Draws both DACs flat into cell: turned by rot degrees (a multiple of 90) after a
+    mirror in x when mirror (rot=180, mirror=True puts the strip at the bottom edge), with
+    the block's lower-left corner at (x, y). Returns {'box': DBox, 'pins': {name: (metal,
+    DBox)}, 'grid': pattern()} in cell's coordinates. With labels, the pins are labelled
+    in cell (purpose 5); the core may label them itself from 'pins' instead."""
+    ly = cell.layout()
+    tmp = ly.create_cell("coifa_trimdac_draw")
+    info = _draw(tmp)
+    t = db.DCplxTrans(1.0, (rot + 180) % 360 if mirror else rot, mirror, 0.0, 0.0)
+    b = t * info["box"]
+    t = db.DCplxTrans(x - b.left, y - b.bottom) * t
+    it = t.to_itrans(ly.dbu)
+    for li in ly.layer_indexes():
+        cell.shapes(li).insert(tmp.shapes(li), it)
+    ly.delete_cell(tmp.cell_index())
+    pins = {k: (m, t * pb) for k, (m, pb) in info["pins"].items()}
+    if labels:
+        for name, (metal, pb) in info["pins"].items():
+            px, py = _pin_point(name, pb)
+            label(Canvas(cell, trans=t), metal, px, py, name)
+    return {"box": t * info["box"], "pins": pins, "grid": info["grid"]}
+
+
+def _draw(cell):
+    """The block in cell, lower-left corner at (0, 0); pins in cell's coordinates."""
+    x, y = 0.0, 0.0
     xs = [col * PITCH for col in range(COLS)]
     x_dl = xs[0] - DUMMY_GAP - UNIT_W
     x_outer = x_dl - DUMMY_EXT - RAIL_GAP - RAIL_W       # left edge of the rails and taps
@@ -304,11 +329,7 @@ def draw_trimdac(cell, x=0.0, y=0.0, labels=True):
         edge = x0 if side < 0 else 2 * xc - x0
         pins[f"fold{dac}"] = ("met3", wire(c, "met3", edge + 0.25 * -side, y_fold, inner, y_fold, FOLD_W))
 
-    bbox = box(x, y, x + 2 * (xc - x0), y + y_top - y0)
-    if labels:
-        for name, (metal, b) in pins.items():
-            label(Canvas(cell), metal, *_pin_point(name, b), name)
-    return {"box": bbox, "pins": pins, "grid": grid}
+    return {"box": box(x, y, x + 2 * (xc - x0), y + y_top - y0), "pins": pins, "grid": grid}
 
 
 def _pin_point(name, b):

@@ -1,14 +1,12 @@
-"""SKY130 drawing primitives on klayout.db: rectangles and straight wires only.
+"""SKY130 drawing primitives on klayout.db, from rectangles and straight wires.
 
-No PCells, no router, no generator library. Every function draws into a Canvas
-(a cell plus a placement: shift, 90-degree turns, mirror) and returns the boxes
-of its terminals in the cell's own coordinates (um), for the caller to wire with
-rect() and wire(). Sizes are the rule values of known-here.md or a little more;
-every coordinate is snapped to the 5 nm grid.
+Every function draws into a Canvas (a cell and a placement) and returns its terminals
+as boxes in the cell's coordinates (um). Sizes are the passing values of Known here,
+section Drawing SKY130 with klayout.db, or a little more, on the 5 nm grid.
 
     ly, top = new_layout("demo")
     c = Canvas(top)
-    m = mos(c, 0, 0, "pmos", w=1.0, l=1.0, nf=2, lvt=True)   # m["s"], m["d"], m["g"]
+    m = mos(c, 0, 0, "pmos", w=1.0, l=1.0, nf=2, lvt=True)
     stack(c, *centre(m["g"]), "met1", "met3")
     label(c, "met3", *centre(m["g"]), "vbpc")
 """
@@ -87,7 +85,8 @@ class Canvas:
     def __init__(self, cell, x=0.0, y=0.0, rot=0, mirror=False, trans=None):
         self.cell = cell
         self.ly = cell.layout()
-        local = db.DCplxTrans(1.0, rot, mirror, db.DVector(x, y))
+        # KLayout's mirror flips y; flipping y and turning 180 degrees flips x
+        local = db.DCplxTrans(1.0, (rot + 180) % 360 if mirror else rot, mirror, db.DVector(x, y))
         self.t = local if trans is None else trans * local
 
     def at(self, x=0.0, y=0.0, rot=0, mirror=False):

@@ -1,19 +1,15 @@
-"""The two trim current DACs of coifa_core as one array, drawn with klayout.db.
+"""Both trim DACs of coifa_core as one array, drawn with klayout.db.
 
-draw_trimdac(cell, x, y, rot, mirror) draws into cell (flat) with the block's lower-left corner at
-(x, y) and returns its box and its pins; the core script calls it. Run alone,
-`python3 layout/trimdac.py [out.gds]` writes build/gds/coifa_trimpair.gds.
+The core script calls draw_trimdac(). Run alone, it writes build/gds/coifa_trimpair.gds
+(python3 layout/trimdac.py [out.gds]).
 
-Array: ROWS x COLS sites of pfet_01v8 0.8/20 with the channel vertical, drains at the
-bottom. Columns go P N N P | P N N P ..., so both DACs share one centroid, and each
-DAC's 256 sites (255 units, one empty site) are filled point-symmetrically about the
-array centre, so that every bit of both DACs but bit 0 has its centroid there. A ring
-of dummy units (gate, source, drain and well on vdd) surrounds the sites. Each row's
-units share one vbt poly sheet, contacted at both row ends. Each unit's drain climbs
-on met1 over its own gate to the met2 track of its net; one met3 strap per net takes
-the tracks of all rows up to the strip at the top edge, where each bit has its
-cascode, steering pair and inverter. foldp leaves at the left edge, foldn at the
-right, on mirror-image wires.
+The units are pfet_01v8 0.8/20 with the channel vertical and the drain at the bottom.
+Columns go P N N P, so both DACs share one centroid, and each DAC's 256 sites (255
+units and an empty one) are filled point-symmetrically about the array centre. Dummy
+units on vdd surround the sites. A row's units share one vbt poly sheet, contacted at
+both row ends. Each drain climbs on met1 over its own gate to the met2 track of its
+net, and one met3 strap a net carries the tracks of every row to the strip at the top
+edge, which holds each bit's cascode, steering pair and inverter.
 """
 import os
 import sys

@@ -1,11 +1,16 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/coifa.toml
+CONFIGS := signoff/coifa_core.toml signoff/coifa.toml
+LAYOUT  := build/layout/coifa_core.gds
+EXTRACTED := build/extracted/coifa_core.spice
+MERGED  := build/extracted/coifa_core_merged.spice
 RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl calibrate plot test clean
+.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test clean
 
 all: cosim
 
@@ -14,6 +19,22 @@ cosim:
 
 rtl:
 	$(MAKE) -C rtl lint synth
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/coifa_core.py layout/stage1.py layout/trimdac.py layout/devices.py
+	$(KLAYOUT_PYTHON) layout/coifa_core.py $@
+
+# magic's netlist with the parallel units and fingers merged, which the sign-off simulates
+extract: $(MERGED)
+
+$(MERGED): $(LAYOUT) spice/coifa_core.spice spice/coifa_stage1.spice spice/coifa_trimdac.spice layout/merge_parallel.py
+	rm -f $(EXTRACTED) $@
+	$(SIGNOFF) extract signoff/coifa_core.toml coifa_core -D core_netlist=
+	$(PYTHON) layout/merge_parallel.py $(EXTRACTED) $@
+
+check:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # calibration at the typical corner: the nominal circuit and mismatch samples 1 and 2
 calibrate: cosim
@@ -35,10 +56,13 @@ plot: calibrate $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_calibration.py $(RUNS)/tt_sample_2/calibration.dat doc/calibration_tt.png \
 	  --title 'Calibration at tt, mismatch sample 2'
 
-# the whole sign-off; signoff/pending lists what is still open
-test: cosim rtl
+layout-plot: $(LAYOUT)
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT) doc/coifa_core_layout.png --width 600
+
+# the whole sign-off, every configuration even after a failure; signoff/pending lists what is still open
+test: cosim rtl check extract
 	@echo "pending items:"; cat signoff/pending; echo
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,9 @@
 coifa first stage: follower offset at a held code, stage-1 node voltages, headroom and gain
 .include ../spice/coifa.spice
 
+* follower input
+.param input=0.45
+
 * signed trim code held on the pins, the sign selecting the dac
 .param code=0
 .param mag={abs(code)}
@@ -9,7 +12,7 @@ vsupply vdd 0 {vdd}
 ibench 0 ibias 10u
 vcm vcm_src 0 0.45
 rcm vcm_src vcm 100
-vin in_src 0 0.45
+vin in_src 0 {input}
 rin in_src inp 100
 * the ac drive sits in the feedback path, because a drive at the input would give the pair
 * a common mode whose gain adds to v1 and inflates the measured gain

@@ -19,10 +19,13 @@ xdegc3 rc2 rc3 vdd sky130_fd_pr__res_high_po w=2 l=36
 xdegc4 rc3 rc4 vdd sky130_fd_pr__res_high_po w=2 l=36
 xdegc5 rc4 rc5 vdd sky130_fd_pr__res_high_po w=2 l=36
 xloadc rc6 vbpl rc5 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=1 ad=1.91 as=1.91 pd=13.8 ps=13.8
-xcasc vbpl vbpc rc6 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* l = 1 (was 0.75) with the stage-1 pmos cascodes, so that the replica keeps tracking their threshold
+xcasc vbpl vbpc rc6 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* xgap3 at l = 72 (was 36) gives the stage-1 loads back the drain voltage that their longer cascodes took, for the gain
+* it is lengthened rather than joined by a fourth unit, because an added instance reshuffles the mismatch draws of every later device
 xgap1 vbpl rg1 vdd sky130_fd_pr__res_high_po w=2 l=36
 xgap2 rg1 rg2 vdd sky130_fd_pr__res_high_po w=2 l=36
-xgap3 rg2 vbpc vdd sky130_fd_pr__res_high_po w=2 l=36
+xgap3 rg2 vbpc vdd sky130_fd_pr__res_high_po w=2 l=72
 xmirpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * trim reference, 512 dac units fed by a copy of the bench current

@@ -13,12 +13,14 @@ xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=4 nf=4 ad=21.8 as=21.8 p
 xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=4 nf=4 ad=21.8 as=21.8 pd=77.3 ps=77.3
 
 * nmos cascodes, l = 1 for the first-stage gain
-xcasp v1 vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
-xcasn mirror vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
+* w = 80 (was 40) lifts the folded nodes about 30 mV, so the sinks sit further into saturation
+xcasp v1 vbnc foldp vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=84.6 ps=84.6
+xcasn mirror vbnc foldn vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=84.6 ps=84.6
 
 * pmos cascodes, wide for a low saturation voltage
-xpcasp v1 vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=12 ad=34.8 as=34.8 pd=127 ps=127
-xpcasn mirror vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.75 nf=12 ad=34.8 as=34.8 pd=127 ps=127
+* l = 1 (was 0.75) raises gm/gds from 33 to 59 for the first-stage gain, and the bias replica follows
+xpcasp v1 vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=34.8 as=34.8 pd=127 ps=127
+xpcasn mirror vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=34.8 as=34.8 pd=127 ps=127
 
 * pmos loads, gates on the mirror side, small for a fast mirror
 * lvt and 6 kohm of degeneration, because a 1.7 V supply leaves no room for a standard-vt load under 0.4 V of drop

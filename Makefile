@@ -5,7 +5,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl calibrate plot test clean
+.PHONY: all cosim rtl calibrate plot test crossings clean
 
 all: cosim
 
@@ -33,6 +33,27 @@ plot: calibrate
 test: cosim rtl
 	@echo "pending items:"; cat signoff/pending; echo
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest bench of each block at the crossings of the specified ranges, kept out of CI
+# a failed bench or a missed row makes the target fail after every bench has run
+CROSSINGS := crossings/coifa_crossings.toml
+CROSSING_CORNERS := ff_hot_1v7,ss_low_cold_1v7,ss_low_cold_1v9,ss_low_hot_1v7,ss_low_hot_1v9,ff_high_cold_1v7,ff_high_cold_1v9,ff_high_hot_1v7,ff_high_hot_1v9
+CROSSING_BENCHES := loop step startup comparator trim
+CROSSING_CALIBRATION := ss_low_cold_1v7,ff_hot_1v7
+CROSSING_RUNS := build/crossings
+
+crossings: cosim
+	@mkdir -p $(CROSSING_RUNS); status=0; \
+	for bench in $(CROSSING_BENCHES) calibration; do \
+	  corners=$(CROSSING_CORNERS); samples=0; \
+	  case $$bench in trim) samples=2;; calibration) corners=$(CROSSING_CALIBRATION); samples=2;; esac; \
+	  log=$(CROSSING_RUNS)/$$bench.log; \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corners --samples $$samples -j 2 \
+	    --out $(CROSSING_RUNS)/$$bench >$$log 2>&1 || status=1; \
+	  grep -E "^($$bench|row) " $$log || cat $$log; \
+	  if grep "^row " $$log | grep -vqE ", (met|measured) on "; then status=1; fi; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test clean
+.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings clean
 
 all: cosim
 
@@ -63,6 +63,26 @@ layout-plot: $(LAYOUT)
 test: cosim rtl check extract
 	@echo "pending items:"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# shortest bench of each block at the crossings of the specified ranges, kept out of CI
+# every bench runs, and a bench that signoff fails makes the target fail at the end
+CROSSINGS := crossings/coifa_crossings.toml
+CROSSING_CORNERS := ff_hot_1v7,ss_low_cold_1v7,ss_low_cold_1v9,ss_low_hot_1v7,ss_low_hot_1v9,ff_high_cold_1v7,ff_high_cold_1v9,ff_high_hot_1v7,ff_high_hot_1v9
+CROSSING_BENCHES := loop step startup comparator trim
+CROSSING_CALIBRATION := ss_low_cold_1v7,ff_hot_1v7
+CROSSING_RUNS := build/crossings
+
+crossings: cosim extract
+	@mkdir -p $(CROSSING_RUNS); status=0; \
+	for bench in $(CROSSING_BENCHES) calibration; do \
+	  corners=$(CROSSING_CORNERS); samples=0; \
+	  case $$bench in trim) samples=2;; calibration) corners=$(CROSSING_CALIBRATION); samples=2;; esac; \
+	  log=$(CROSSING_RUNS)/$$bench.log; \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corners --samples $$samples -j 2 \
+	    --out $(CROSSING_RUNS)/$$bench >$$log 2>&1 || status=1; \
+	  grep -E "^($$bench|row) " $$log || cat $$log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -37,14 +37,15 @@ check:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # calibration at the typical corner: the nominal circuit and mismatch samples 1 and 2
-calibrate: cosim
-	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 2 -j 3
-	@for run in tt tt_sample_1 tt_sample_2; do \
+calibrate: cosim extract
+	@status=0; $(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 2 -j 3 || status=1; \
+	for run in tt tt_sample_1 tt_sample_2; do \
 	  n=$$(grep -cE $(FIGURES) $(RUNS)/$$run/run.log); \
 	  [ "$$n" = 4 ] || { echo "$$run: a figure is missing from its log"; exit 1; }; \
 	  printf '%-12s' $$run; \
 	  grep -E $(FIGURES) $(RUNS)/$$run/run.log | tr -s ' ' | tr '\n' ' '; echo; \
-	done
+	done; \
+	exit $$status
 
 # plotting packages go into a virtual environment of the build, so that nothing outside it changes
 VENV := build/venv
@@ -52,7 +53,9 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib numpy
 
-plot: calibrate $(VENV)/bin/python
+# a missed row fails calibrate but still leaves the runs to plot
+plot: $(VENV)/bin/python
+	-$(MAKE) calibrate
 	$(VENV)/bin/python scripts/plot_calibration.py $(RUNS)/tt_sample_2/calibration.dat doc/calibration_tt.png \
 	  --title 'Calibration at tt, mismatch sample 2'
 

@@ -68,3 +68,45 @@ Figures come from the schematic with estimated wire loads. Each names the comman
        ss_hot  −594.8 µV  +1649.4 µV
        ff_hot  −1217.2 µV +1060.7 µV
        ======= ========== ==========
+   * - R3.3
+     - ``make plot`` imports matplotlib, which nothing installs.
+     - minor
+     - The target makes a virtual environment under ``build/venv`` and installs matplotlib and NumPy into it before plotting.
+     - ``make plot`` on this machine, which has no matplotlib of its own: the environment was built and the plot written.
+   * - R3.6
+     - Once the core is extracted, every finger and DAC unit is a device with its own mismatch draw, so the two fixed samples are new draws and may share a sign.
+     - minor
+     - Read the pre-trim offsets of both samples on the extracted core right after the first LVS match. The project's rows ``cal_sample_positive`` and ``cal_sample_negative`` ask for at least one sample of each sign (a mean above zero), so they keep their meaning if the sample count grows.
+     - ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2 -D core_netlist=build/extracted/coifa_core.spice`` on Magic's netlist with every unit and finger its own device, at the four corners. The samples keep opposite signs at every corner, so the two rows stay as they are.
+
+       ======= ========== ==========
+       corner  sample 1   sample 2
+       ======= ========== ==========
+       tt      −632.5 µV  +1960.0 µV
+       ss_cold −401.5 µV  +2131.9 µV
+       ss_hot  −394.7 µV  +2078.2 µV
+       ff_hot  −1013.0 µV +1632.4 µV
+       ======= ========== ==========
+
+       The sign-off simulates the merged netlist of R3.7, whose draws differ again, and there both samples are negative at every corner (``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2``).
+
+       ======= ========== ==========
+       corner  sample 1   sample 2
+       ======= ========== ==========
+       tt      −419.5 µV  −1008.1 µV
+       ss_cold −215.1 µV  −731.7 µV
+       ss_hot  −373.3 µV  −962.4 µV
+       ff_hot  −773.3 µV  −1402.1 µV
+       ======= ========== ==========
+
+       No calibration of the sign-off therefore exercises the DAC of positive codes, and the row ``cal_sample_positive`` fails at every corner. It stands in the pending list with this reason, because only a larger sample count in the locked mismatch rows can restore a sample of each sign. The row ``cal_sample_negative`` holds at every corner.
+   * - R3.7
+     - The extracted core has about six times the devices of the schematic core, and a calibration transient grows with them.
+     - serious
+     - The core is signed off on Magic's netlist with parallel transistors merged (``make extract``, ``layout/merge_parallel.py``): devices that share nets, model, W and L become one device with ``m`` and ``mult`` equal to their count, and every extracted capacitor is kept. Signoff accepts it because it matches the schematic and holds Magic's capacitance.
+     - A calibration at ss_hot with every DAC unit as its own device did not finish within 10 minutes. On the merged netlist (958 devices into 114) it took 195 s on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), against 154 s on the schematic. The sign-off runs twelve calibrations, and the model's bench will add four, so the calibrations take about 55 minutes of CPU, which fits the 30-minute budget on 8 cores and about 40 minutes on 2. The bench keeps its limit of 10 minutes a run.
+   * - R3.8
+     - Drawing the first stage before its sizes settle costs a redraw for every resize.
+     - minor
+     - The DAC array was drawn first, since it keeps its sizes. The stage-1 script takes W, L and fingers from one table that follows the stage-1 schematic, so a resize is a one-line change.
+     - ``signoff run signoff/coifa_core.toml``: DRC, LVS and extraction of the whole core. A redraw with the earlier cascode sizes from the same table also passed DRC and LVS against that schematic.

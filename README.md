@@ -23,7 +23,7 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
                            └───────────────────────────────────────────────────┘
 ```
 
-`coifa_core` holds `coifa_stage1` and both DACs. It is the cell that will be drawn.
+`coifa_core` holds `coifa_stage1` and both DACs. It is drawn by a script, and every row that uses it simulates its extracted netlist.
 
 ## Results
 
@@ -57,6 +57,16 @@ Every row of the specification with its limit and the worst figure over its corn
 
 The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
 
+## Layout of the core
+
+`layout/coifa_core.py` draws `coifa_core` with `klayout.db` from rectangles and straight wires (`make layout` writes `build/layout/coifa_core.gds`). The core is 168.36 µm by 258.08 µm, 43,450 µm² (the LVS figure of `signoff run signoff/coifa_core.toml`).
+
+![Layout of coifa_core](doc/coifa_core_layout.png)
+
+The two DACs share one array of 4 rows by 128 columns of 0.8 µm by 20 µm units at the bottom, with a ring of dummy units. Columns alternate P N N P, so both DACs have one centroid, and the units of each bit are placed in point-symmetric pairs about the array centre. The cascodes, steering pairs and bit inverters of the 16 bits sit in a strip along the array's top edge, and a channel above it carries the trim bits, `vbt` and `vbpc` to the side edges. Stage 1 sits above, mirrored about the array's centre line. Its input pair is one row of two-finger units in ABBA order with a dummy finger at each end, in an n-well on the common source. The sinks, cascodes, loads, degeneration resistors and bypass capacitors are drawn as mirrored pairs about the same line, and the folded-node wires from the DAC strip to stage 1 are mirror images of equal length. The stage-1 sizes come from one table in `layout/stage1.py` that follows `spice/coifa_stage1.spice`. The PNG is made by `make layout-plot` (`scripts/plot_layout.py`).
+
+Magic extracts every unit and finger as a device of its own (958 devices), which makes a calibration transient too slow for CI. `make extract` therefore runs `signoff extract` and merges each set of parallel transistors into one device with `m` and `mult` equal to their count (`layout/merge_parallel.py`, 114 devices), keeping every extracted capacitor. `signoff/coifa_core.toml` judges DRC, LVS and extraction of the core and holds two rows of its own on the core alone (the input offset that each full-scale DAC cancels, from `benches/core.sp`). `signoff/coifa.toml` simulates the same merged netlist in every bench that uses the core.
+
 ## Calibration at the typical corner
 
 `make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, and prints their figures.
@@ -75,12 +85,15 @@ The plot shows the output about vcm, the trim code and the comparator decisions 
 
 ## Usage
 
-Two commands do the whole set-up on a fresh machine.
+Each command builds what it needs from source on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | builds the cosimulation library of the controller and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
-| `make test` | builds the controller from source, lints and synthesises it, prints `signoff/pending` and runs `signoff run signoff/coifa.toml` |
+| `make calibrate` | builds the cosimulation library of the controller and the extracted core, and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
+| `make test` | builds the controller, lints and synthesises it, runs the unit tests, draws and extracts the core, prints `signoff/pending` and runs `signoff run` on `signoff/coifa_core.toml` and `signoff/coifa.toml` |
+| `make layout`, `make extract` | the core's GDS, and its merged extracted netlist |
+| `make plot`, `make layout-plot` | the calibration plot and the layout plot in `doc/` |
+| `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
 
 `.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 319 s on 8 cores (clean clone of commit c771b3c, 2026-12-25; an earlier clean clone of the same design took 283 s). One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
 
@@ -92,8 +105,10 @@ Two commands do the whole set-up on a fresh machine.
 | ngspice 45 | every testbench, with the controller in `d_cosim` |
 | Verilator | builds the controller for `d_cosim` (through ngspice's `vlnggen`) and lints it |
 | Yosys with `read_slang` | synthesis check of the controller |
-| SKY130 PDK under `$PDK_ROOT` | transistor models and the `sky130_fd_sc_hd` cells that drive the switches and the trim bits |
-| Python 3 with matplotlib | `make plot` only, outside CI |
+| SKY130 PDK under `$PDK_ROOT` | transistor models, and the `sky130_fd_sc_hd` cells that drive the switches and, in the calibration testbench, the trim bits |
+| KLayout's Python module (`$PYTHON_EXE`) | draws the core and the layout plot |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| Python 3 | merges the extracted netlist; `make plot` installs matplotlib and NumPy into `build/venv` |
 
 ## Blocks
 

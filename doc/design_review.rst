@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.8.
 
-Figures come from the schematic with estimated wire loads. Each names the command that produced it, run from the project root after ``make cosim``.
+Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist. Other figures name the command that produced it, run from the project root after ``make cosim`` and ``make extract``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - The phase budget counted only the output pole. The folded node, the PMOS mirror doublet and the series input switch gave an estimated 43° to 48° of follower margin at ff_hot, where the MIM capacitor is 12% low.
      - serious
      - Phase budget with every pole named, 50 µA in each cascode branch, one DAC cascode a bit, series switches sized at ss_cold. The built core uses a 300 µm² pair at L = 1 µm, Cc = 1.35 pF and Rz about 2.3 kΩ (see the phase margin note).
-     - ``signoff sim signoff/coifa.toml loop --corner ff_hot`` and ``--corner ss_cold``: 68.8° at ff_hot and 92.6° at ss_cold (limit 60°). Extracted core still to come.
+     - ``signoff sim signoff/coifa.toml loop --corner ff_hot`` and ``--corner ss_cold``: 68.8° at ff_hot and 92.6° at ss_cold on the schematic (limit 60°). After the first-stage gain change (R3.1) 66.2° at ff_hot on the schematic, and 64.6° at ff_hot on the extracted core (row phase_margin in ``make test``, 87.9° at ss_cold).
    * - DR2
      - An NMOS-input StrongARM runs in weak inversion at 0.45 V at ss_cold and decides in 100 ns to 300 ns, later than the sampling edge.
      - serious
@@ -28,7 +28,7 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - A trim reach of 6.5 mV against a pre-trim sigma of 2.0 mV covers 2.7 sigma, and one of the 30 fixed samples misses the 20% margin with odds of 18%.
      - serious
      - Pre-trim sigma at most 1.35 mV and a reach of at least 6.8 mV at ss_cold.
-     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover 3.35 (sample 12, limit 1.2), pre-trim offsets from −2.03 mV to +2.31 mV with a sigma of 1.08 mV, and a reach from 7.42 mV to 8.21 mV.
+     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover 3.35 (sample 12, limit 1.2), pre-trim offsets from −2.03 mV to +2.31 mV with a sigma of 1.08 mV, and a reach from 7.42 mV to 8.21 mV on the schematic. On the extracted core the worst cover is 2.19 (ss_cold, sample 7, row trim_cover in ``make test``).
    * - DR4
      - One LSB of dither, one LSB of DNL and the comparator offset over the release gain add to 82 µV at tt and 104 µV at ss_hot, above the stretch row.
      - minor
@@ -43,7 +43,7 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - The two fixed mismatch samples can share a sign, so that no calibration exercises the other DAC.
      - minor
      - Report the sign of the pre-trim offset of the nominal circuit and of both samples.
-     - ``signoff sim signoff/coifa.toml calibration --corner tt --samples 2``: −2.1 µV for the nominal circuit, −780.5 µV for sample 1 and +1600.7 µV for sample 2. The pre-trim offsets of both samples at the other corners are in the next row.
+     - ``signoff sim signoff/coifa.toml calibration --corner tt --samples 2``: −2.1 µV for the nominal circuit, −780.5 µV for sample 1 and +1600.7 µV for sample 2 on the schematic. On the extracted core both samples are negative (R3.6).
    * - DR7
      - Reset released during the supply ramp calibrates an amplifier whose bias is not up.
      - minor
@@ -53,12 +53,12 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - About 20 calibration transients may not fit the CI time.
      - minor
      - One DAC cascode a bit, a 1 ns time step limit and a transient that ends after the frozen code's offset is measured.
-     - One calibration run at tt takes about 2 min 20 s on one thread, and the whole CI took 319 s on 8 cores (clean clone, 2026-12-25).
+     - One calibration run on the extracted core takes 195 s at ss_hot on one thread, and the whole CI took 410 s on 8 cores (clean clone of commit ce8e739, 2026-12-25). See R3.7.
    * - R2.1
      - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
      - minor
-     - The sample count stays as locked. The calibration testbench flags a pre-trim offset above +300 µV (``pre_pos``) and one below −300 µV (``pre_neg``), about 8 LSB of trim, and the project's own rows ``cal_sample_positive`` and ``cal_sample_negative`` require each flag on exactly one of the two samples (mean 0.5) at all four corners, so the sign-off fails if the samples come to share a sign.
-     - The two rows in ``signoff run signoff/coifa.toml``. The pre-trim offsets of the two samples, from ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners, are clearly of opposite sign at every corner.
+     - The sample count stays as locked. The calibration testbench flags a pre-trim offset above +300 µV (``pre_pos``) and one below −300 µV (``pre_neg``), about 8 LSB of trim, and the project's own rows ``cal_sample_positive`` and ``cal_sample_negative`` require each flag on at least one sample (a mean above zero) at all four corners, so the sign-off fails if the samples come to share a sign.
+     - The two rows in ``signoff run signoff/coifa.toml``. The pre-trim offsets of the two samples on the schematic, from ``signoff sim signoff/coifa.toml trim --corner CORNER --samples 2`` at the four corners, were clearly of opposite sign at every corner. The extracted core is in R3.6.
 
        ======= ========== ==========
        corner  sample 1   sample 2
@@ -68,11 +68,26 @@ Figures come from the schematic with estimated wire loads. Each names the comman
        ss_hot  −594.8 µV  +1649.4 µV
        ff_hot  −1217.2 µV +1060.7 µV
        ======= ========== ==========
+   * - R3.1
+     - The first stage's gain A1 was 62 dB at tt, so the balance error between the mirror node and v1, which follows the supply and the temperature, reached the input once the code froze: +84 µV and −74 µV at 1.7 V and 1.9 V, +68 µV and −115 µV at −40 °C and 105 °C (tt, code 0), about −807 µV of offset per volt of (mirror − v1).
+     - serious
+     - PMOS cascodes and their bias replica at L = 1 µm (was 0.75), the replica's gap resistor lengthened from 36 µm to 72 µm so the loads get their drain voltage back, and NMOS cascodes at W = 80 µm (was 40), which lifts the folded nodes by 31 mV. Three recorded attempts, the third kept (see the first-stage gain note). A1 is now 66.3 dB at tt, 67.3 dB at ss_cold, 62.4 dB at ss_hot and 63.3 dB at ff_hot.
+     - ``signoff sim crossings/coifa_crossings.toml stage1 --corner tt`` with ``--at vdd=1.7,1.8,1.9`` and ``--at temp=-40,27,105`` (code 0, the code of the 27 °C, 1.8 V calibration at tt), schematic: +55.7 µV and −45.0 µV at 1.7 V and 1.9 V, +44.6 µV and −73.3 µV at −40 °C and 105 °C, −524 µV per volt. Between 1.7 V and 1.9 V at ss with res and cap low, 111 µV at −40 °C and 130 µV at 105 °C (was 177 µV and 200 µV). Phase margin at ff_hot 66.2° on the schematic. With the input at 0.2 V at ff_hot the pair keeps 0.05 V beyond saturation and the calibrated follower moves by about −190 µV from its value at 0.45 V (−90 µV before). No row covers that input, so it is reported here and not judged.
+   * - R3.2
+     - ``cycles`` counts from ``cal`` rising, while a user budgets the time from reset release.
+     - minor
+     - The calibration testbench also prints ``cycles_from_reset``, from ``rst_n`` rising to ``done``, and the README gives its worst case.
+     - ``make test``: 146 to 182 clocks over the four corners and both samples, at most 182 clocks (36.4 µs) at tt with sample 1, on the extracted core.
    * - R3.3
      - ``make plot`` imports matplotlib, which nothing installs.
      - minor
      - The target makes a virtual environment under ``build/venv`` and installs matplotlib and NumPy into it before plotting.
      - ``make plot`` on this machine, which has no matplotlib of its own: the environment was built and the plot written.
+   * - R3.4
+     - The four corners do not cross the specified ranges, so a block could fail at fast and hot with a low supply, or with the passives against the transistors.
+     - minor
+     - ``make crossings`` runs the shortest bench of each block (loop, step, startup, comparator and trim with two samples, and calibration at two crossings) at nine added corners from ``crossings/coifa_crossings.toml``: ff at 105 °C and 1.7 V, ss with res and cap low and ff with res and cap high, each at 1.7 V and 1.9 V and at −40 °C and 105 °C. It is not part of CI.
+     - ``make crossings`` on the schematic of the gain change (R3.1), 10 min 39 s. Every row met at every crossing. Least phase margin 65.6° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.8 MHz (ff, res and cap high, 105 °C, 1.7 V), longest settling 62.7 ns (same), longest start-up 0.94 µs, most power 0.879 mW, longest comparator decision 2.75 ns, least trim cover 4.29 with two samples. Trim with 30 samples at the two crossings of least reach gave a worst cover of 3.32 (ss, res and cap low, −40 °C, 1.9 V). The calibrations at ss, res and cap low, −40 °C, 1.7 V and at ff, 105 °C, 1.7 V froze every run without a range error, within 36.2 µV and 118 cycles. Rerun with ``make crossings`` on the extracted core (commit ce8e739), 11 min 35 s: every row met at every crossing except ``cal_sample_positive``, which fails at both calibrated crossings as at the four corners (R3.6), so the target ends with an error. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.9 MHz and longest settling 64.5 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), least trim cover 7.60 with two samples, and calibrated offsets within 23.6 µV and 109 cycles.
    * - R3.6
      - Once the core is extracted, every finger and DAC unit is a device with its own mismatch draw, so the two fixed samples are new draws and may share a sign.
      - minor
@@ -104,7 +119,7 @@ Figures come from the schematic with estimated wire loads. Each names the comman
      - The extracted core has about six times the devices of the schematic core, and a calibration transient grows with them.
      - serious
      - The core is signed off on Magic's netlist with parallel transistors merged (``make extract``, ``layout/merge_parallel.py``): devices that share nets, model, W and L become one device with ``m`` and ``mult`` equal to their count, and every extracted capacitor is kept. Signoff accepts it because it matches the schematic and holds Magic's capacitance.
-     - A calibration at ss_hot with every DAC unit as its own device did not finish within 10 minutes. On the merged netlist (958 devices into 114) it took 195 s on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), against 154 s on the schematic. The sign-off runs twelve calibrations, and the model's bench will add four, so the calibrations take about 55 minutes of CPU, which fits the 30-minute budget on 8 cores and about 40 minutes on 2. The bench keeps its limit of 10 minutes a run.
+     - A calibration at ss_hot with every DAC unit as its own device did not finish within 10 minutes. On the merged netlist (958 devices into 114) it took 195 s on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), against 154 s on the schematic. The sign-off runs twelve calibrations, and the model's bench will add four more. The clean-clone run of commit ce8e739 took 410 s on 8 cores with 2,585 s of CPU time, so the four added calibrations (about 13 minutes of CPU) keep it well inside 30 minutes on 8 cores, and a 2-core machine is estimated at about 30 minutes. The planted circuit fault reruns only the loop bench and the layout fault only LVS. The calibration bench keeps its limit of 10 minutes a run, three times the longest run measured.
    * - R3.8
      - Drawing the first stage before its sizes settle costs a redraw for every resize.
      - minor

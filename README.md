@@ -27,24 +27,24 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
 
 ## Results
 
-Every row of the specification with its limit and the worst figure over its corners. All figures come from the schematic with estimated wire loads, because no block is drawn yet. The run is `make test`, which ends in `signoff run signoff/coifa.toml`, on a clean clone on 2026-12-25.
+Every row of the specification with its limit and the worst figure over its corners. The core (`coifa_stage1` and both DACs) is drawn, and every bench that uses it simulates its extracted netlist with Magic's capacitance. The other blocks are simulated from their schematics with estimated wire loads. The run is `make test` on a clean clone of commit ce8e739 on 2026-12-25, which ends in `signoff run signoff/coifa_core.toml` and `signoff run signoff/coifa.toml`.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| function_tt (calibrated offset, tt) | ≤ 150 µV | −2.1 µV | tt | schematic |
-| offset_cal | ≤ 150 µV | 24.9 µV | ff_hot | schematic (extracted core still to come) |
-| offset_cal_mismatch (2 samples) | ≤ 150 µV | 22.3 µV | ss_hot, sample 1 | schematic (extracted core still to come) |
-| cal_cycles | ≤ 250 | 118 | ff_hot | schematic (extracted core still to come) |
-| cal_cycles_mismatch (2 samples) | ≤ 250 | 127 | ss_hot, sample 2 | schematic (extracted core still to come) |
-| offset_pre (reported only) | none | −430 µV to +241 µV nominal | ff_hot, ss_cold | schematic |
-| offset_cal_stretch (stretch) | ≤ 100 µV | 24.9 µV | ff_hot | schematic |
-| trim_cover (30 samples) | ≥ 1.2 | 3.35 | ss_cold, sample 12 | schematic |
-| dc_gain | ≥ 80 dB | 87.8 dB | ff_hot | schematic |
-| ugf | ≥ 30 MHz | 41.0 MHz | ss_hot | schematic (extracted core still to come) |
-| phase_margin | ≥ 60° | 68.8° | ff_hot | schematic (extracted core still to come) |
-| settling | ≤ 100 ns | 61.2 ns | ss_hot | schematic (extracted core still to come) |
-| supply_power | ≤ 1.3 mW | 0.819 mW | tt | schematic |
-| startup | ≤ 10 µs | 0.96 µs | ss_cold | schematic |
+| function_tt (calibrated offset, tt) | ≤ 150 µV | +0.5 µV | tt | extracted core |
+| offset_cal | ≤ 150 µV | 15.6 µV | ss_hot | extracted core |
+| offset_cal_mismatch (2 samples) | ≤ 150 µV | −30.2 µV | tt, sample 2 | extracted core |
+| cal_cycles | ≤ 250 | 109 | ss_hot | extracted core |
+| cal_cycles_mismatch (2 samples) | ≤ 250 | 118 | tt, sample 1 | extracted core |
+| offset_pre (reported only) | none | −292.6 µV to +160.6 µV nominal | ff_hot, ss_cold | extracted core |
+| offset_cal_stretch (stretch) | ≤ 100 µV | 15.6 µV | ss_hot | extracted core |
+| trim_cover (30 samples) | ≥ 1.2 | 2.19 | ss_cold, sample 7 | extracted core |
+| dc_gain | ≥ 80 dB | 90.8 dB | ss_hot | extracted core |
+| ugf | ≥ 30 MHz | 41.2 MHz | ss_hot | extracted core |
+| phase_margin | ≥ 60° | 64.6° | ff_hot | extracted core |
+| settling | ≤ 100 ns | 63.1 ns | ss_hot | extracted core |
+| supply_power | ≤ 1.3 mW | 0.821 mW | tt | extracted core |
+| startup | ≤ 10 µs | 0.99 µs | ss_cold | extracted core |
 | drift (stretch) | ≤ 5 µV/°C | not measured, no testbench yet | | |
 | model_agreement | ≤ 2 codes | not built, pending | | |
 | logic_bench | 0 errors | not built, pending | | |
@@ -52,8 +52,12 @@ Every row of the specification with its limit and the worst figure over its corn
 | logic_setup_slack, logic_hold_slack | ≥ 0 ns | not built, pending | | |
 | logic_route | 0 violations | not built, pending | | |
 | comparator_decision (the project's own row) | ≤ 20 ns | 2.59 ns | ss_hot | schematic |
-| cal_sample_positive (the project's own row) | one of the two samples above +300 µV before trim | 0.5 (one of two) | every corner | schematic |
-| cal_sample_negative (the project's own row) | one of the two samples below −300 µV before trim | 0.5 (one of two) | every corner | schematic |
+| cal_sample_positive (the project's own row) | at least one sample above +300 µV before trim | 0 at every corner, unmet and pending | every corner | extracted core |
+| cal_sample_negative (the project's own row) | at least one sample below −300 µV before trim | 0.5 (one of two) | ss_cold | extracted core |
+| core_reach_pos (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 7.80 mV | ss_cold | extracted core |
+| core_reach_neg (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 7.77 mV | ss_cold | extracted core |
+
+The core's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match of 111 devices and 26 ports, and 6,523 fF of extracted wiring. The planted faults are both caught: the Miller capacitor tied past the nulling resistor drops the phase margin to 37.0° at ff_hot, and the fold wire that misses bit 7 of each DAC fails LVS.
 
 The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
 
@@ -69,19 +73,19 @@ Magic extracts every unit and finger as a device of its own (958 devices), which
 
 ## Calibration at the typical corner
 
-`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, and prints their figures.
+`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, on the extracted core, and prints their figures.
 
-| Run | Pre-trim offset | Frozen code | Cycles | Calibrated offset |
-|---|---|---|---|---|
-| nominal | −2.1 µV | 0 | 100 | −2.1 µV |
-| sample 1 | −780.5 µV | −22 | 82 | +9.4 µV |
-| sample 2 | +1600.7 µV | +46 | 109 | −0.6 µV |
+| Run | Pre-trim offset | Frozen code | Cycles from cal | Cycles from reset | Calibrated offset |
+|---|---|---|---|---|---|
+| nominal | +0.5 µV | 0 | 100 | 164 | +0.5 µV |
+| sample 1 | −419.5 µV | −12 | 118 | 182 | +5.6 µV |
+| sample 2 | −1008.1 µV | −28 | 91 | 155 | −30.2 µV |
 
-The two samples have pre-trim offsets of opposite sign, so both DACs are exercised. In the trim testbench they keep opposite signs at ss_cold, ss_hot and ff_hot as well (see the design review). The project's own rows `cal_sample_positive` and `cal_sample_negative` make the sign-off fail if, at any corner, the two samples do not hold one pre-trim offset above +300 µV and one below −300 µV.
+On the extracted core both samples are negative before trim at every corner, so the calibrations of the sign-off never step to positive codes (see the design review, case R3.6). The row `cal_sample_positive` therefore stands in `signoff/pending`. On the schematic the two samples had opposite signs.
 
 ![Calibration of mismatch sample 2 at tt](doc/calibration_tt.png)
 
-The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`. The output sits 1.6 mV above vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
+The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`. The output sits 1.0 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
 
 ## Usage
 
@@ -95,7 +99,7 @@ Each command builds what it needs from source on a fresh machine.
 | `make plot`, `make layout-plot` | the calibration plot and the layout plot in `doc/` |
 | `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 319 s on 8 cores (clean clone of commit c771b3c, 2026-12-25; an earlier clean clone of the same design took 283 s). One calibration run at tt takes about 2 min 20 s on one thread (`make calibrate` ran its three runs side by side in 2 min 19 s).
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 410 s on 8 cores with an empty HOME (clean clone of commit ce8e739, 2026-12-25), with 2,585 s of CPU time, which puts a 2-core machine at about 25 minutes (estimated, not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
 
 ## Tools
 
@@ -135,7 +139,7 @@ Each command builds what it needs from source on a fresh machine.
 | trimp0..7, trimn0..7 | digital input | DAC bits on the non-inverting and inverting folded nodes |
 | comp | digital output | comparator decision |
 
-The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
+The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 146 to 182 clocks over the four corners and both mismatch samples, at most 182 clocks (36.4 µs) at tt with sample 1, in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
 
 Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 

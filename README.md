@@ -59,7 +59,7 @@ Every row of the specification with its limit and the worst figure over its corn
 
 The core's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match of 111 devices and 26 ports, and 6,523 fF of extracted wiring. The planted faults are both caught: the Miller capacitor tied past the nulling resistor drops the phase margin to 37.0° at ff_hot, and the fold wire that misses bit 7 of each DAC fails LVS.
 
-The whole run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
+The run of `signoff/coifa.toml` ends SIGNOFF OPEN, with only the model, the logic and the row `cal_sample_positive` open, while `signoff/coifa_core.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
 
 ## Layout of the core
 

@@ -1,5 +1,6 @@
 coifa first stage: follower offset at a held code, stage-1 node voltages, headroom and gain
 .include ../spice/coifa.spice
+.include amplifier.inc
 
 * follower input
 .param input=0.45
@@ -9,17 +10,12 @@ coifa first stage: follower offset at a held code, stage-1 node voltages, headro
 .param mag={abs(code)}
 
 vsupply vdd 0 {vdd}
-ibench 0 ibias 10u
-vcm vcm_src 0 0.45
-rcm vcm_src vcm 100
 vin in_src 0 {input}
 rin in_src inp 100
 * the ac drive sits in the feedback path, because a drive at the input would give the pair
 * a common mode whose gain adds to v1 and inflates the measured gain
 vinj out fb_drive dc 0 ac 1
 rfb fb_drive inn 100
-cload out 0 2p
-rload out 0 20k
 
 * controls idle
 rcal cal 0 1k
@@ -60,11 +56,6 @@ rn6 trimn6_drive trimn6 1k
 vn7 trimn7_drive 0 {code < 0 ? vdd*(floor(mag/128) - 2*floor(mag/256)) : 0}
 rn7 trimn7_drive trimn7 1k
 
-xdut inp inn out vcm ibias cal hold strobe
-+ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimp6 trimp7
-+ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7
-+ comp vdd 0 coifa
-
 .control
 set num_threads=1
 op
@@ -74,6 +65,7 @@ let offset_uv = (v(out) - v(inp)) * 1e6
 echo "offset_uv = $&offset_uv"
 
 * stage-1 nodes, balanced where v1 equals the mirror node
+* these are schematic names, which the flat extracted core lacks, so run this bench with --schematic
 let mirror_v = v(xdut.xcore.xstage1.mirror)
 let v1_v = v(xdut.v1)
 let foldn_v = v(xdut.xcore.foldn)

@@ -72,7 +72,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - The first stage's gain A1 was 62 dB at tt, so the balance error between the mirror node and v1, which follows the supply and the temperature, reached the input once the code froze: +84 µV and −74 µV at 1.7 V and 1.9 V, +68 µV and −115 µV at −40 °C and 105 °C (tt, code 0), about −807 µV of offset per volt of (mirror − v1).
      - serious
      - PMOS cascodes and their bias replica at L = 1 µm (was 0.75), the replica's gap resistor lengthened from 36 µm to 72 µm so the loads get their drain voltage back, and NMOS cascodes at W = 80 µm (was 40), which lifts the folded nodes by 31 mV. Three recorded attempts, the third kept (see the first-stage gain note). A1 is now 66.3 dB at tt, 67.3 dB at ss_cold, 62.4 dB at ss_hot and 63.3 dB at ff_hot.
-     - ``signoff sim crossings/coifa_crossings.toml stage1 --corner tt`` with ``--at vdd=1.7,1.8,1.9`` and ``--at temp=-40,27,105`` (code 0, the code of the 27 °C, 1.8 V calibration at tt), schematic: +55.7 µV and −45.0 µV at 1.7 V and 1.9 V, +44.6 µV and −73.3 µV at −40 °C and 105 °C, −524 µV per volt. Between 1.7 V and 1.9 V at ss with res and cap low, 111 µV at −40 °C and 130 µV at 105 °C (was 177 µV and 200 µV). Phase margin at ff_hot 66.2° on the schematic. With the input at 0.2 V at ff_hot the pair keeps 0.05 V beyond saturation and the calibrated follower moves by about −190 µV from its value at 0.45 V (−90 µV before). No row covers that input, so it is reported here and not judged.
+     - ``signoff sim crossings/coifa_crossings.toml stage1 --corner tt --schematic`` with ``--at vdd=1.7,1.8,1.9`` and ``--at temp=-40,27,105`` (code 0, the code of the 27 °C, 1.8 V calibration at tt), schematic: +55.7 µV and −45.0 µV at 1.7 V and 1.9 V, +44.6 µV and −73.3 µV at −40 °C and 105 °C, −524 µV per volt. Between 1.7 V and 1.9 V at ss with res and cap low, 111 µV at −40 °C and 130 µV at 105 °C (was 177 µV and 200 µV). Phase margin at ff_hot 66.2° on the schematic. With the input at 0.2 V at ff_hot the pair keeps 0.05 V beyond saturation and the calibrated follower moves by about −190 µV from its value at 0.45 V (−90 µV before). No row covers that input, so it is reported here and not judged.
    * - R3.2
      - ``cycles`` counts from ``cal`` rising, while a user budgets the time from reset release.
      - minor

@@ -70,10 +70,10 @@ def merge(lines):
         totals = dict.fromkeys(JUNCTION, 0.0)
         for member in members:
             flipped = member[1] != drain
-            for key in JUNCTION:
-                side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if flipped else key
-                totals[key] += number(member[6].get(side, "0"))
-        junctions = " ".join(f"{key}={totals[key] / count:.6g}" for key in JUNCTION)
+            for junction in JUNCTION:
+                side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[junction] if flipped else junction
+                totals[junction] += number(member[6].get(side, "0"))
+        junctions = " ".join(f"{junction}={totals[junction] / count:.6g}" for junction in JUNCTION)
         size = f"w={parameters['w']} l={parameters['l']}"
         multiplier = f" mult={count} m={count}" if count > 1 else ""
         devices.append(f"{name} {drain} {gate} {source} {body} {model} {junctions} {size}{multiplier}")

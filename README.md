@@ -27,7 +27,7 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
 
 ## Results
 
-Every row of the specification with its limit and the worst figure over its corners. The core (`coifa_stage1` and both DACs) is drawn, and every bench that uses it simulates its extracted netlist with Magic's capacitance. The other blocks are simulated from their schematics with estimated wire loads. The run is `make test` on a clean clone of commit ce8e739 on 2026-12-25, which ends in `signoff run signoff/coifa_core.toml` and `signoff run signoff/coifa.toml`.
+Every row of the specification with its limit and the worst figure over its corners. The core (`coifa_stage1` and both DACs) is drawn, and every bench that uses it simulates its extracted netlist with Magic's capacitance. The other blocks are simulated from their schematics with estimated wire loads. Signoff's table of values (`build/signoff/coifa/spec/values.csv`) labels these mixed runs `schematic`, while the netlist of each run (`cells.spice` in its run folder) holds `coifa_core` as the merged extracted netlist, and the core's own configuration labels its rows `layout`. The run is `make test` on a clean clone of commit ce8e739 on 2026-12-25, which ends in `signoff run signoff/coifa_core.toml` and `signoff run signoff/coifa.toml`.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|

@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations give the real-number model its parameters, the model
+calibrates, and the transistor calibration runs beside it at the same corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+VCM = 0.45
+BITS = 8
+FULL_SCALE = 2 ** BITS - 1
+CLOCK_HZ = 5e6
+RELEASE_S = 7.5 / CLOCK_HZ
+COMPARATOR_STEP_V = 200e-6
+COMPARATOR_SPAN_V = 4e-3
+RUNNER = os.path.join(ROOT, "build", "model", "coifa_model_run")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
+def need(values, names, where):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{where}: no figure {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise BenchError(f"{where}: {', '.join(bad)} is not a number")
+    return [values[name] for name in names]
+
+
+# parameter extraction
+
+def bit_weights(offsets, zero):
+    """Input-referred offset change of each bit alone, from the offset with that bit on."""
+    return [offset - zero for offset in offsets]
+
+
+def lsb(weights):
+    """End-point LSB of one DAC: its full-scale change over the code count."""
+    return abs(sum(weights)) / FULL_SCALE
+
+
+def carry_dnl(weights):
+    """DNL in LSB at every binary carry 2^k - 1 to 2^k, k = 1 .. 7, from the bit weights."""
+    unit = lsb(weights)
+    if unit == 0:
+        raise BenchError("a DAC with zero full scale")
+    sign = 1 if sum(weights) > 0 else -1
+    magnitudes = [sign * weight for weight in weights]
+    return [(magnitudes[k] - sum(magnitudes[:k])) / unit - 1 for k in range(1, BITS)]
+
+
+def null_code(zero, weights_p, weights_n):
+    """The signed code whose superposed offset is least, the first guess of the release run."""
+    best, best_offset = 0, abs(zero)
+    for code in range(-FULL_SCALE, FULL_SCALE + 1):
+        offset = abs(code_offset(code, zero, weights_p, weights_n))
+        if offset < best_offset:
+            best, best_offset = code, offset
+    return best
+
+
+def code_offset(code, zero, weights_p, weights_n):
+    weights = weights_p if code >= 0 else weights_n
+    magnitude = abs(code)
+    return zero + sum(weights[k] for k in range(BITS) if magnitude >> k & 1)
+
+
+def release_fit(offsets, excursions):
+    """Gain and offset of the release from two codes: excursion = (offset + r) * (1 + G)."""
+    (offset_low, offset_high), (excursion_low, excursion_high) = offsets, excursions
+    if offset_high == offset_low:
+        raise BenchError("release run: both codes gave one offset")
+    gain = (excursion_high - excursion_low) / (offset_high - offset_low) - 1
+    if gain <= 0:
+        raise BenchError(f"release run: gain {gain:.3g} is not positive")
+    return gain, excursion_low / (1 + gain) - offset_low
+
+
+def ugf_from_release(gain, dc_gain, seconds):
+    """Unity-gain frequency for which A (1 - exp(-2 pi f t / A)) equals the release gain."""
+    if not 0 < gain < dc_gain:
+        raise BenchError(f"release gain {gain:.4g} outside 0 .. {dc_gain:.4g}")
+    return -dc_gain * math.log(1 - gain / dc_gain) / (2 * math.pi * seconds)
+
+
+def comparator_threshold(levels, decisions):
+    """Switching level of a monotone staircase: midway between the last and first of each decision."""
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise BenchError("comparator run: levels and decisions do not pair up")
+    changes = [i for i in range(1, len(decisions)) if decisions[i] != decisions[i - 1]]
+    if len(changes) != 1:
+        raise BenchError(f"comparator run: {len(changes)} changes of decision, expected one")
+    i = changes[0]
+    return (levels[i - 1] + levels[i]) / 2
+
+
+# decks
+
+def title_and_includes(title):
+    return [title,
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT}/spice/coifa.spice"]
+
+
+def amplifier_deck(title):
+    return title_and_includes(title) + [f".include {ROOT}/benches/amplifier.inc", "vsupply vdd 0 {vdd}"]
+
+
+def trim_sources(prefix, bits):
+    lines = []
+    for side in ("p", "n"):
+        for k in range(BITS):
+            lines.append(f"v{side}{k} trim{side}{k}_drive 0 {{{prefix}{side}{k}*vdd}}")
+            lines.append(f"r{side}{k} trim{side}{k}_drive trim{side}{k} 1k")
+    return [f".param {' '.join(f'{prefix}{s}{k}={bits.get(s + str(k), 0)}' for s in 'pn' for k in range(BITS))}"] + lines
+
+
+def weights_deck():
+    """Operating points of the follower in calibration hold, code 0 and each bit alone."""
+    lines = amplifier_deck("coifa model bench, trim bit weights in calibration hold") + [
+        "vin in_src 0 0.45", "rin in_src inp 100", "rfb out inn 100",
+        "vcal cal_drive 0 {vdd}", "rcal cal_drive cal 1k",
+        "vhold hold_drive 0 {vdd}", "rhold hold_drive hold 1k",
+        "rstrobe strobe 0 1k"] + trim_sources("bit", {})
+    lines += [".control", "set num_threads=1", "save v(out) v(vcm)",
+              "op", "let offset = v(out) - v(vcm)", 'echo "offset_zero = $&offset"']
+    for side in "pn":
+        for k in range(BITS):
+            name = f"bit{side}{k}"
+            lines += [f"alterparam {name}=1", "reset", "op", "let offset = v(out) - v(vcm)",
+                      f'echo "offset_{side}{k} = $&offset"', f"alterparam {name}=0"]
+    return lines + [".endc", ".end"]
+
+
+def release_deck(code):
+    """Calibration hold for one clock at a fixed code, then eight clocks of release."""
+    magnitude = abs(code)
+    side = "p" if code >= 0 else "n"
+    bits = {f"{side}{k}": magnitude >> k & 1 for k in range(BITS)}
+    hold_fall = 0.2e-6
+    probe = hold_fall + RELEASE_S
+    lines = amplifier_deck(f"coifa model bench, release at code {code}") + [
+        "vin in_src 0 0.45", "rin in_src inp 100", "rfb out inn 100",
+        "vcal cal_drive 0 {vdd}", "rcal cal_drive cal 1k",
+        "vhold hold_source 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)",
+        "xhold hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2",
+        "rstrobe strobe 0 1k"] + trim_sources("bit", bits)
+    lines += [".control", "set num_threads=1", "save v(out) v(vcm)",
+              f"tran 1n {probe + 0.1e-6:.4g} 0 1n",
+              "meas tran held find v(out) at=190n", "meas tran centre find v(vcm) at=190n",
+              f"meas tran released find v(out) at={probe:.6g}", f"meas tran centre_late find v(vcm) at={probe:.6g}",
+              "let offset = held - centre", "let excursion = released - centre_late",
+              'echo "offset = $&offset"', 'echo "excursion = $&excursion"', ".endc", ".end"]
+    return lines
+
+
+def comparator_levels():
+    count = int(round(2 * COMPARATOR_SPAN_V / COMPARATOR_STEP_V)) + 1
+    rising = [-COMPARATOR_SPAN_V + i * COMPARATOR_STEP_V for i in range(count)]
+    return rising, rising[::-1]
+
+
+def comparator_deck():
+    """StrongARM alone, a staircase of its input about vcm, one decision a strobe, up then down."""
+    rising, falling = comparator_levels()
+    levels = rising + falling
+    period = 1 / CLOCK_HZ
+    points = ["0", f"{VCM + levels[0]:.6f}"]
+    # each level is set 10 ns after a strobe falls and held to 1 ns before the next level
+    for i, level in enumerate(levels):
+        start = 10e-9 + i * period
+        points += [f"{start * 1e9:.1f}n", f"{VCM + level:.6f}", f"{(start + period - 1e-9) * 1e9:.1f}n", f"{VCM + level:.6f}"]
+    lines = title_and_includes("coifa model bench, comparator threshold") + [
+        "vsupply vdd 0 {vdd}",
+        "vclock clock 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)",
+        "xdriver clock 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2",
+        "vout source 0 pwl(" + " ".join(points) + ")", "rout source inp 100", "cout inp 0 2p",
+        "vcm centre 0 0.45", "rcm centre inn 100",
+        "xdut inp inn strobe comp vdd 0 coifa_comparator", "ccomp comp 0 5f",
+        ".control", "set num_threads=1", "save v(comp) v(vdd)",
+        f"tran 0.1n {(200e-9 + len(levels) * period) * 1e9:.1f}n 0 0.5n"]
+    for i in range(len(levels)):
+        # each decision is read 95 ns after its strobe rises, before the strobe falls
+        lines += [f"meas tran level{i} find v(comp) at={(100e-9 + (i + 1) * period + 95e-9) * 1e9:.1f}n",
+                  f'echo "comp{i} = $&level{i}"']
+    lines += ["let supply = v(vdd)[0]", 'echo "supply = $&supply"', ".endc", ".end"]
+    return lines, levels
+
+
+def adapted_deck(path, title):
+    """A bench deck of the project with the header, the cells and the top in place of its includes."""
+    lines = title_and_includes(title)
+    with open(path) as deck:
+        body = deck.read().splitlines()[1:]
+    for line in body:
+        if line.strip().lower().startswith(".include"):
+            target = line.split(None, 1)[1].strip()
+            if target.endswith("coifa.spice"):
+                continue
+            line = f".include {os.path.join(ROOT, 'benches', target)}"
+        lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+# runs
+
+def simulate(name, lines):
+    deck = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
+    log = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=os.environ["SIGNOFF_DIR"],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"^\s*(error|Error)\b", output, re.M):
+        raise BenchError(f"{name}: ngspice failed, see {log}")
+    return figures(output)
+
+
+def run_model(parameters):
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "model.params")
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.9g}\n")
+    if not os.access(RUNNER, os.X_OK):
+        raise BenchError(f"no model runner at {RUNNER} (make -C model)")
+    result = subprocess.run([RUNNER, f"+params={path}"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, cwd=os.environ["SIGNOFF_DIR"])
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("model run failed, see model.log")
+    return need(figures(result.stdout), ["code", "cycles", "done", "range_err"], "model run")
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # trim bits
+    values = simulate("weights", weights_deck())
+    zero = need(values, ["offset_zero"], "weights")[0]
+    weights_p = bit_weights(need(values, [f"offset_p{k}" for k in range(BITS)], "weights"), zero)
+    weights_n = bit_weights(need(values, [f"offset_n{k}" for k in range(BITS)], "weights"), zero)
+    lsb_p, lsb_n = lsb(weights_p), lsb(weights_n)
+    if not (sum(weights_p) < 0 < sum(weights_n)):
+        raise BenchError("a trimp code must pull the offset down and a trimn code up")
+    dnl = carry_dnl(weights_p) + carry_dnl(weights_n)
+
+    # open-loop gain of the follower
+    loop = simulate("loop", adapted_deck(os.path.join(ROOT, "benches", "loop.sp"),
+                                         "coifa model bench, follower loop gain"))
+    dc_gain = 10 ** (need(loop, ["gain_db"], "loop")[0] / 20)
+
+    # release about the null, one code each side of it
+    guess = null_code(zero, weights_p, weights_n)
+    low, high = max(guess - 4, -FULL_SCALE), min(guess + 4, FULL_SCALE)
+    runs = [need(simulate(f"release_{name}", release_deck(code)), ["offset", "excursion"], f"release at {code}")
+            for name, code in (("low", low), ("high", high))]
+    gain, release_offset = release_fit([run[0] for run in runs], [run[1] for run in runs])
+    ugf = ugf_from_release(gain, dc_gain, RELEASE_S)
+
+    # comparator
+    lines, levels = comparator_deck()
+    values = simulate("comparator", lines)
+    supply = need(values, ["supply"], "comparator")[0]
+    decisions = [level > supply / 2 for level in need(values, [f"comp{i}" for i in range(len(levels))], "comparator")]
+    half = len(levels) // 2
+    comp_offset = (comparator_threshold(levels[:half], decisions[:half])
+                   + comparator_threshold(levels[half:], decisions[half:])) / 2
+
+    parameters = {"vdd": vdd, "clock_hz": CLOCK_HZ, "offset_v": zero}
+    parameters.update({f"weight_p{k}": weights_p[k] for k in range(BITS)})
+    parameters.update({f"weight_n{k}": weights_n[k] for k in range(BITS)})
+    parameters.update({"dc_gain": dc_gain, "ugf_hz": ugf, "comp_offset_v": comp_offset,
+                       "release_offset_v": release_offset})
+    model_code, model_cycles, model_done, model_error = run_model(parameters)
+
+    # transistors
+    calibration = simulate("calibration", adapted_deck(os.path.join(ROOT, "benches", "calibration.sp"),
+                                                       "coifa model bench, transistor calibration"))
+    code, cycles, offset = need(calibration, ["code", "cycles", "offset_uv"], "calibration")
+
+    print(f"offset_zero_uv = {zero * 1e6:.3f}")
+    for k in range(BITS):
+        print(f"weight_p{k}_uv = {weights_p[k] * 1e6:.4f}")
+    for k in range(BITS):
+        print(f"weight_n{k}_uv = {weights_n[k] * 1e6:.4f}")
+    print(f"lsb_p_uv = {lsb_p * 1e6:.3f}")
+    print(f"lsb_n_uv = {lsb_n * 1e6:.3f}")
+    print(f"lsb_uv = {(lsb_p + lsb_n) / 2 * 1e6:.3f}")
+    print(f"dnl_carry_lsb = {max(abs(value) for value in dnl):.4f}")
+    print(f"dc_gain_db = {20 * math.log10(dc_gain):.2f}")
+    print(f"release_gain = {gain:.2f}")
+    print(f"ugf_mhz = {ugf / 1e6:.2f}")
+    print(f"release_offset_uv = {release_offset * 1e6:.3f}")
+    print(f"comp_offset_mv = {comp_offset * 1e3:.3f}")
+    print(f"model_code = {model_code:.0f}")
+    print(f"model_cycles = {model_cycles:.0f}")
+    print(f"model_done = {model_done:.0f}")
+    print(f"transistor_code = {code:.0f}")
+    print(f"transistor_cycles = {cycles:.0f}")
+    print(f"transistor_offset_uv = {offset:.3f}")
+    print(f"code_error = {abs(model_code - code):.0f}")
+    if model_done != 1:
+        raise BenchError("the model never froze its code")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

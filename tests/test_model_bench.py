@@ -1,0 +1,155 @@
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model  # noqa: E402
+
+UNIT = 35e-6
+
+
+def ideal(sign=1, unit=UNIT):
+    return [sign * unit * 2 ** k for k in range(model.BITS)]
+
+
+class Figures(unittest.TestCase):
+    def test_printed_lines(self):
+        values = model.figures("offset = -1.5e-4\nnoise\nexcursion=0.0591\n")
+        self.assertEqual(values, {"offset": -1.5e-4, "excursion": 0.0591})
+
+    def test_garbled_value_is_not_a_figure(self):
+        self.assertEqual(model.figures("offset = 1.2.3\ncode = abc\n"), {})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.need({"offset": 1.0}, ["offset", "excursion"], "release")
+
+    def test_nan_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.need({"offset": float("nan")}, ["offset"], "release")
+
+
+class Weights(unittest.TestCase):
+    def test_bit_weights_against_code_zero(self):
+        zero = 4e-4
+        offsets = [zero + weight for weight in ideal(-1)]
+        for got, want in zip(model.bit_weights(offsets, zero), ideal(-1)):
+            self.assertAlmostEqual(got, want, delta=1e-12)
+
+    def test_lsb_of_either_sign(self):
+        self.assertAlmostEqual(model.lsb(ideal(1)), UNIT, delta=1e-12)
+        self.assertAlmostEqual(model.lsb(ideal(-1)), UNIT, delta=1e-12)
+
+    def test_lsb_catches_doubled_units(self):
+        self.assertAlmostEqual(model.lsb(ideal(1, 2 * UNIT)), 2 * UNIT, delta=1e-12)
+
+    def test_ideal_dac_has_no_carry_dnl(self):
+        for sign in (1, -1):
+            for value in model.carry_dnl(ideal(sign)):
+                self.assertAlmostEqual(value, 0, delta=1e-9)
+
+    def test_short_msb_gives_negative_dnl_at_the_major_carry(self):
+        for sign in (1, -1):
+            weights = ideal(sign)
+            weights[7] -= sign * 0.5 * UNIT
+            dnl = model.carry_dnl(weights)
+            self.assertAlmostEqual(dnl[-1], 0.5 * 255 / 254.5 - 1, delta=1e-9)
+            self.assertLess(dnl[-1], -0.49)
+            self.assertTrue(all(value > 0 for value in dnl[:-1]))
+
+    def test_long_bit_3_gives_positive_dnl_at_its_carry(self):
+        weights = ideal(1)
+        weights[3] += 0.5 * UNIT
+        dnl = model.carry_dnl(weights)
+        self.assertGreater(dnl[2], 0.49)
+        self.assertLess(dnl[3], -0.49)
+
+    def test_zero_full_scale_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.carry_dnl([0.0] * model.BITS)
+
+
+class NullCode(unittest.TestCase):
+    def test_positive_offset_takes_a_positive_code(self):
+        self.assertEqual(model.null_code(1e-3, ideal(-1), ideal(1)), 29)
+
+    def test_negative_offset_takes_a_negative_code(self):
+        self.assertEqual(model.null_code(-1e-3, ideal(-1), ideal(1)), -29)
+
+    def test_code_offset_uses_the_dac_of_its_sign(self):
+        self.assertAlmostEqual(model.code_offset(3, 0, ideal(-1), ideal(1)), -3 * UNIT, delta=1e-12)
+        self.assertAlmostEqual(model.code_offset(-3, 0, ideal(-1), ideal(1)), 3 * UNIT, delta=1e-12)
+
+
+class Release(unittest.TestCase):
+    def excursion(self, offset, gain=300.0, shift=5e-6):
+        return (offset + shift) * (1 + gain)
+
+    def test_known_gain_and_offset(self):
+        offsets = [-1e-4, 1.2e-4]
+        gain, shift = model.release_fit(offsets, [self.excursion(v) for v in offsets])
+        self.assertAlmostEqual(gain, 300.0, delta=1e-6)
+        self.assertAlmostEqual(shift, 5e-6, delta=1e-12)
+
+    def test_either_order_of_codes(self):
+        offsets = [1.2e-4, -1e-4]
+        gain, shift = model.release_fit(offsets, [self.excursion(v) for v in offsets])
+        self.assertAlmostEqual(gain, 300.0, delta=1e-6)
+        self.assertAlmostEqual(shift, 5e-6, delta=1e-12)
+
+    def test_inverted_excursion_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.release_fit([-1e-4, 1e-4], [0.03, -0.03])
+
+    def test_equal_offsets_fail(self):
+        with self.assertRaises(model.BenchError):
+            model.release_fit([1e-4, 1e-4], [0.03, 0.03])
+
+    def test_ugf_round_trip(self):
+        dc_gain, seconds, ugf = 3.5e4, 1.5e-6, 45e6
+        gain = dc_gain * (1 - math.exp(-2 * math.pi * ugf * seconds / dc_gain))
+        self.assertAlmostEqual(model.ugf_from_release(gain, dc_gain, seconds), ugf, delta=1)
+
+    def test_ugf_is_not_the_half(self):
+        gain = 2 * math.pi * 45e6 * 1.5e-6
+        self.assertGreater(model.ugf_from_release(gain, 1e9, 1.5e-6), 44e6)
+
+    def test_gain_above_dc_gain_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.ugf_from_release(4e4, 3.5e4, 1.5e-6)
+
+
+class Comparator(unittest.TestCase):
+    levels = [-3e-4, -1e-4, 1e-4, 3e-4, 5e-4]
+
+    def test_rising_staircase(self):
+        self.assertAlmostEqual(model.comparator_threshold(self.levels, [0, 0, 0, 1, 1]), 2e-4, delta=1e-12)
+
+    def test_falling_staircase(self):
+        levels = self.levels[::-1]
+        self.assertAlmostEqual(model.comparator_threshold(levels, [1, 1, 1, 0, 0]), 0.0, delta=1e-12)
+
+    def test_no_change_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.comparator_threshold(self.levels, [1] * 5)
+
+    def test_two_changes_fail(self):
+        with self.assertRaises(model.BenchError):
+            model.comparator_threshold(self.levels, [0, 1, 0, 1, 1])
+
+    def test_unpaired_lists_fail(self):
+        with self.assertRaises(model.BenchError):
+            model.comparator_threshold(self.levels, [0, 1])
+
+
+class Staircase(unittest.TestCase):
+    def test_levels_span_both_signs_once_each_way(self):
+        rising, falling = model.comparator_levels()
+        self.assertAlmostEqual(rising[0], -model.COMPARATOR_SPAN_V, delta=1e-12)
+        self.assertAlmostEqual(rising[-1], model.COMPARATOR_SPAN_V, delta=1e-12)
+        self.assertEqual(falling, rising[::-1])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,146 @@
+import math
+import os
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+RUNNER = os.path.join(ROOT, "build", "model", "coifa_model_run")
+TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.params")
+LSB = 35e-6
+
+
+def typical_text():
+    with open(TYPICAL) as file:
+        return file.read()
+
+
+def read_typical():
+    values = {}
+    for line in typical_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            values[fields[0]] = fields[1]
+    return values
+
+
+def release_gain(values):
+    dc_gain = float(values["dc_gain"])
+    release = 7.5 / float(values["clock_hz"])
+    return 1 + dc_gain * (1 - math.exp(-2 * math.pi * float(values["ugf_hz"]) * release / dc_gain))
+
+
+class RunnerTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "model")], check=True)
+
+    def run_text(self, text, *arguments):
+        with tempfile.NamedTemporaryFile("w", suffix=".params", delete=False) as file:
+            file.write(text)
+        try:
+            return self.run_file(file.name, *arguments)
+        finally:
+            os.unlink(file.name)
+
+    def run_file(self, path, *arguments):
+        return subprocess.run([RUNNER, "+params=" + path, *arguments], capture_output=True, text=True, timeout=60)
+
+    def run_values(self, values, *arguments):
+        return self.run_text("".join(f"{name} {value}\n" for name, value in values.items()), *arguments)
+
+    def figures(self, result):
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual([line.split(" = ")[0] for line in lines], ["code", "cycles", "done", "range_err"])
+        return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in lines}
+
+    def assertRejected(self, result, message):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn(message, result.stderr)
+
+    # known answers
+    def test_typical_case(self):
+        self.assertEqual(self.figures(self.run_file(TYPICAL)), {"code": -12, "cycles": 118, "done": 1, "range_err": 0})
+
+    def test_gamma0_sets_the_first_step(self):
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+gamma0=7"))["cycles"], 145)
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+gamma0=0"))["cycles"], 73)
+
+    def test_positive_offset_uses_the_other_dac(self):
+        values = read_typical()
+        values["offset_v"] = "419e-6"
+        self.assertEqual(self.figures(self.run_values(values))["code"], 12)
+
+    def test_weights_scale_the_code(self):
+        values = read_typical()
+        for k in range(8):
+            values[f"weight_n{k}"] = repr(2 * (2**k) * LSB)
+        self.assertEqual(self.figures(self.run_values(values))["code"], -6)
+
+    def test_comparator_offset_is_divided_by_the_release_gain(self):
+        for clock_hz in ("5e6", "2.5e6"):
+            values = read_typical()
+            values["comp_offset_v"] = "0.2"
+            values["clock_hz"] = clock_hz
+            null = (float(values["offset_v"]) - 0.2 / release_gain(values)) / LSB
+            code = self.figures(self.run_values(values))["code"]
+            self.assertLessEqual(abs(code - null), 1.0, f"clock {clock_hz}: code {code}, null {null:.2f}")
+
+    def test_release_offset_adds_to_the_offset(self):
+        values = read_typical()
+        values["release_offset_v"] = "-3.5e-3"
+        self.assertIn(self.figures(self.run_values(values))["code"], (-112, -111))
+
+    def test_output_clips_at_the_supply(self):
+        values = read_typical()
+        values["vdd"] = "0.3"
+        self.assertEqual(self.figures(self.run_values(values)), {"code": -255, "cycles": 100, "done": 1, "range_err": 1})
+
+    def test_comments_and_blank_lines(self):
+        values = read_typical()
+        text = "# heading\n\n" + "".join(f"  {name}\t{value}   # note\n" for name, value in values.items())
+        self.assertEqual(self.figures(self.run_text(text))["code"], -12)
+
+    # inputs that must fail
+    def test_missing_name(self):
+        values = read_typical()
+        del values["weight_n7"]
+        self.assertRejected(self.run_values(values), "missing weight_n7")
+
+    def test_garbled_values(self):
+        for garbled in ("1.2.3", "abc", "35e-6x", "nan", "inf", "1e999"):
+            values = read_typical()
+            values["weight_p3"] = garbled
+            self.assertRejected(self.run_values(values), "cannot read the value of weight_p3")
+
+    def test_unknown_name(self):
+        values = read_typical()
+        values["weight_p8"] = "1e-3"
+        self.assertRejected(self.run_values(values), "unknown name weight_p8")
+
+    def test_repeated_name(self):
+        text = typical_text() + "dc_gain 1e4\n"
+        self.assertRejected(self.run_text(text), "dc_gain given twice")
+
+    def test_name_without_value_or_with_two(self):
+        text = typical_text()
+        self.assertRejected(self.run_text(text.replace("ugf_hz 4.1e7", "ugf_hz")), "no value for ugf_hz")
+        self.assertRejected(self.run_text(text.replace("ugf_hz 4.1e7", "ugf_hz 4.1e7 1")), "more than one value")
+
+    def test_values_that_must_be_positive(self):
+        for name in ("vdd", "clock_hz", "dc_gain", "ugf_hz"):
+            values = read_typical()
+            values[name] = "0"
+            self.assertRejected(self.run_values(values), f"{name} must be positive")
+
+    def test_bad_arguments(self):
+        self.assertRejected(subprocess.run([RUNNER], capture_output=True, text=True), "usage")
+        self.assertRejected(self.run_file(os.path.join(ROOT, "tests", "cases", "absent.params")), "cannot read")
+        self.assertRejected(self.run_file(TYPICAL, "+gamma0=8"), "gamma0 must be 0 to 7")
+        self.assertRejected(self.run_file(TYPICAL, "+gamma=5"), "unknown argument")
+
+
+if __name__ == "__main__":
+    unittest.main()

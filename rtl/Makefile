@@ -3,12 +3,15 @@ BUILD   := $(abspath $(RTL)/../build/rtl)
 SOURCES := $(RTL)/coifa_ctrl.sv
 WRAPPER := $(RTL)/coifa_ctrl_cosim.sv
 LIBRARY := $(BUILD)/coifa_ctrl_cosim.so
+MODEL   := $(abspath $(RTL)/../model/coifa_model.sv)
+BENCH   := $(RTL)/coifa_ctrl_bench.sv
+BENCH_BINARY := $(BUILD)/bench/coifa_ctrl_bench
 
 NGSPICE   ?= ngspice
 VERILATOR ?= verilator
 YOSYS     ?= yosys
 
-.PHONY: all cosim lint synth clean
+.PHONY: all cosim lint synth bench clean
 
 all: lint synth cosim
 
@@ -26,6 +29,19 @@ $(LIBRARY): $(WRAPPER) $(SOURCES) $(RTL)/Makefile
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module coifa_ctrl_cosim $(WRAPPER) $(SOURCES)
+
+# the bench prints a line for each missed case and ends with failures = N
+# extra plusargs go in BENCH_ARGS, such as +record=FOLDER for the sweep's records
+bench: $(BENCH_BINARY)
+	$(BENCH_BINARY) $(BENCH_ARGS)
+
+$(BENCH_BINARY): $(BENCH) $(MODEL) $(SOURCES) $(RTL)/Makefile
+	rm -rf $(BUILD)/bench
+	mkdir -p $(BUILD)/bench
+	$(VERILATOR) --binary --timing -j 2 -Wall --timescale 1ns/1ps --top-module coifa_ctrl_bench \
+	    -Mdir $(BUILD)/bench/obj_dir -o $@ $(BENCH) $(MODEL) $(SOURCES) >$(BUILD)/bench/verilator.log 2>&1 \
+	    || { cat $(BUILD)/bench/verilator.log; exit 1; }
+	@if grep -q -e '-march=native' $(BUILD)/bench/verilator.log; then rm -f $@; echo "bench built with -march=native" >&2; exit 1; fi
 
 # abc can hang with a long TMPDIR
 synth:

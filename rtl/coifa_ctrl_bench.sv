@@ -1,0 +1,534 @@
+module coifa_ctrl_bench;
+
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  localparam real LSB = 35.0e-6;
+  localparam real HALF_PERIOD = 100.0;
+  localparam int WAIT_CLOCKS = 64;
+  localparam int CYCLE_LIMIT = 250;
+  localparam int CLOCK_LIMIT = WAIT_CLOCKS + 400;
+  localparam int QUARTERS = 1019;
+  localparam int OFFSETS = 2 * QUARTERS + 1;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b1;
+  logic [2:0] gamma0 = 3'd5;
+  real        vdd = 1.8;
+  real        offset_v = 0.0;
+  real        weight_p[8];
+  real        weight_n[8];
+  real        dc_gain = 3.5e4;
+  real        ugf_hz = 4.1e7;
+  real        comp_offset_v = 0.0;
+  real        release_offset_v = 0.0;
+  logic       cal;
+  logic       hold;
+  logic       strobe;
+  logic       comp;
+  logic [7:0] trimp;
+  logic [7:0] trimn;
+  logic [8:0] code;
+  logic       done;
+  logic       range_err;
+
+  coifa_model model (.*);
+
+  // clock and reset
+  task automatic tick();
+    clk = 1'b1;
+    #HALF_PERIOD;
+    clk = 1'b0;
+    #HALF_PERIOD;
+  endtask
+
+  // a change of start in the low phase, half a period from either edge
+  task automatic tick_with_start(logic value);
+    clk = 1'b1;
+    #HALF_PERIOD;
+    clk = 1'b0;
+    #(HALF_PERIOD / 2);
+    start = value;
+    #(HALF_PERIOD / 2);
+  endtask
+
+  // rst_n rises in the low phase, so the next rising edge is the first after release
+  task automatic reset_controller();
+    rst_n = 1'b0;
+    repeat (3) tick();
+    clk = 1'b1;
+    #HALF_PERIOD;
+    clk = 1'b0;
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b1;
+    #(HALF_PERIOD / 2);
+  endtask
+
+  // one calibration as seen at the pins, with clocks counted from a chosen edge
+  typedef struct {
+    int cal_clock;
+    int first_code;
+    int done_clock;
+    int code;
+    int cycles;
+    bit done;
+    bit range_err;
+  } result_t;
+
+  function automatic int signed_code();
+    return code[8] ? -int'(code[7:0]) : int'(code[7:0]);
+  endfunction
+
+  function automatic result_t empty_result();
+    result_t result;
+    result.cal_clock  = -1;
+    result.first_code = 0;
+    result.done_clock = -1;
+    result.code       = 0;
+    result.cycles     = -1;
+    result.done       = 1'b0;
+    result.range_err  = 1'b0;
+    return result;
+  endfunction
+
+  function automatic void observe(inout result_t result, input int clock);
+    if (cal && result.cal_clock < 0)
+      result.cal_clock = clock;
+    if (result.cal_clock >= 0 && result.first_code == 0)
+      result.first_code = signed_code();
+    if (done && result.done_clock < 0 && result.cal_clock >= 0) begin
+      result.done_clock = clock;
+      result.cycles     = clock - result.cal_clock;
+    end
+    result.code      = signed_code();
+    result.done      = done;
+    result.range_err = range_err;
+  endfunction
+
+  task automatic run_until_done(inout result_t result, input int first_clock);
+    for (int clock = first_clock; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      tick();
+      observe(result, clock);
+    end
+  endtask
+
+  task automatic calibrate(input real offset_lsb, input int gamma, output result_t result);
+    if (gamma < 0 || gamma > 7)
+      $fatal(1, "gamma0 %0d is not a pin value", gamma);
+    offset_v = offset_lsb * LSB;
+    gamma0   = 3'(gamma);
+    reset_controller();
+    result = empty_result();
+    run_until_done(result, 1);
+  endtask
+
+  // amplifier
+  task automatic ideal_amplifier();
+    for (int k = 0; k < 8; k++) begin
+      weight_p[k] = -LSB * 2.0 ** k;
+      weight_n[k] = LSB * 2.0 ** k;
+    end
+    vdd              = 1.8;
+    dc_gain          = 3.5e4;
+    ugf_hz           = 4.1e7;
+    comp_offset_v    = 0.0;
+    release_offset_v = 0.0;
+    start            = 1'b1;
+  endtask
+
+  // cases and their misses
+  int    cases = 0;
+  int    failures = 0;
+  string case_name;
+  bit    case_missed;
+
+  function automatic void begin_case(string name);
+    case_name   = name;
+    case_missed = 1'b0;
+    cases++;
+  endfunction
+
+  function automatic void expect_that(bit ok, string detail);
+    if (!ok) begin
+      $display("miss %s: %s", case_name, detail);
+      case_missed = 1'b1;
+    end
+  endfunction
+
+  function automatic void end_case();
+    if (case_missed)
+      failures++;
+  endfunction
+
+  function automatic string describe(result_t result);
+    return $sformatf("code %0d, cycles %0d, done %0d, range_err %0d, comp %0d", result.code, result.cycles,
+                     result.done, result.range_err, comp);
+  endfunction
+
+  function automatic int first_step(int gamma);
+    return 1 << (gamma < 4 ? 4 : gamma);
+  endfunction
+
+  function automatic real distance(int code_value, real null_code);
+    return code_value > null_code ? code_value - null_code : null_code - code_value;
+  endfunction
+
+  // the frozen code of an in-range offset may sit one LSB either side of the null, because the
+  // last four steps are of one LSB and the code dithers across the null until it freezes
+  function automatic void expect_calibrated(result_t result, real null_code);
+    expect_that(result.done && result.done_clock >= 0, $sformatf("no done, %s", describe(result)));
+    expect_that(!result.range_err, $sformatf("range_err raised, %s", describe(result)));
+    expect_that(distance(result.code, null_code) <= 1.0,
+                $sformatf("code %0d is more than 1 LSB from the null %.3f", result.code, null_code));
+    expect_that(result.cycles >= 0 && result.cycles <= CYCLE_LIMIT,
+                $sformatf("cycles %0d above %0d", result.cycles, CYCLE_LIMIT));
+  endfunction
+
+  // sweep results, kept for the comparisons between gamma0 values
+  int sweep_code[8][OFFSETS];
+  int sweep_cycles[8][OFFSETS];
+  int sweep_first[8][OFFSETS];
+
+  string record_folder;
+  int    summary_file;
+  int    histogram_file;
+  int    misses_file;
+
+  task automatic sweep();
+    result_t result;
+    real     offset_lsb;
+    int      misses;
+    int      longest;
+    real     worst;
+    int      histogram[CYCLE_LIMIT + 1];
+
+    for (int gamma = 0; gamma < 8; gamma++) begin
+      misses  = 0;
+      longest = 0;
+      worst   = 0.0;
+      for (int cycles = 0; cycles <= CYCLE_LIMIT; cycles++)
+        histogram[cycles] = 0;
+
+      for (int index = 0; index < OFFSETS; index++) begin
+        offset_lsb = (index - QUARTERS) / 4.0;
+        calibrate(offset_lsb, gamma, result);
+        sweep_code[gamma][index]   = result.code;
+        sweep_cycles[gamma][index] = result.cycles;
+        sweep_first[gamma][index]  = result.first_code;
+
+        begin_case($sformatf("sweep gamma0 = %0d, offset %.2f LSB", gamma, offset_lsb));
+        expect_calibrated(result, offset_lsb);
+        end_case();
+        if (case_missed) begin
+          misses++;
+          if (misses_file != 0)
+            $fdisplay(misses_file, "%0d,%.2f,%0d,%0d,%0d,%0d", gamma, offset_lsb, result.code, result.cycles,
+                      result.done, result.range_err);
+        end
+
+        if (result.cycles > longest)
+          longest = result.cycles;
+        if (distance(result.code, offset_lsb) > worst)
+          worst = distance(result.code, offset_lsb);
+        if (result.cycles >= 0 && result.cycles <= CYCLE_LIMIT)
+          histogram[result.cycles]++;
+      end
+
+      $display("sweep gamma0 = %0d: %0d offsets, %0d misses, cycles at most %0d, code at most %.2f LSB from the null",
+               gamma, OFFSETS, misses, longest, worst);
+      if (summary_file != 0)
+        $fdisplay(summary_file, "%0d,%0d,%0d,%0d,%.2f", gamma, OFFSETS, misses, longest, worst);
+      if (histogram_file != 0)
+        for (int cycles = 0; cycles <= CYCLE_LIMIT; cycles++)
+          if (histogram[cycles] != 0)
+            $fdisplay(histogram_file, "%0d,%0d,%0d", gamma, cycles, histogram[cycles]);
+    end
+  endtask
+
+  // pin values below 4 act as 4
+  task automatic gamma_floor();
+    int first_mismatch;
+    int mismatches;
+
+    for (int gamma = 0; gamma < 4; gamma++) begin
+      begin_case($sformatf("gamma0 = %0d acts as 4", gamma));
+      mismatches     = 0;
+      first_mismatch = -1;
+      for (int index = 0; index < OFFSETS; index++)
+        if (sweep_code[gamma][index] != sweep_code[4][index] || sweep_cycles[gamma][index] != sweep_cycles[4][index]
+            || sweep_first[gamma][index] != sweep_first[4][index]) begin
+          mismatches++;
+          if (first_mismatch < 0)
+            first_mismatch = index;
+        end
+      expect_that(mismatches == 0,
+                  $sformatf("%0d offsets differ from gamma0 = 4, the first at %.2f LSB (code %0d, cycles %0d against %0d, %0d)",
+                            mismatches, (first_mismatch - QUARTERS) / 4.0, sweep_code[gamma][first_mismatch],
+                            sweep_cycles[gamma][first_mismatch], sweep_code[4][first_mismatch],
+                            sweep_cycles[4][first_mismatch]));
+      end_case();
+    end
+  endtask
+
+  // the first decision steps by the whole starting step
+  task automatic first_decision();
+    result_t result;
+    real     offset_lsb;
+
+    for (int gamma = 0; gamma < 8; gamma++)
+      for (int sign = -1; sign <= 1; sign += 2) begin
+        offset_lsb = sign * 100.375;
+        begin_case($sformatf("first decision, gamma0 = %0d, offset %.3f LSB", gamma, offset_lsb));
+        calibrate(offset_lsb, gamma, result);
+        expect_that(result.first_code == sign * first_step(gamma),
+                    $sformatf("first code %0d, expected %0d", result.first_code, sign * first_step(gamma)));
+        expect_calibrated(result, offset_lsb);
+        end_case();
+      end
+  endtask
+
+  task automatic small_gamma_does_not_freeze_early();
+    result_t result;
+
+    begin_case("offset +100 LSB at gamma0 = 0");
+    calibrate(100.0, 0, result);
+    expect_that(result.code != 4, "froze at +4");
+    expect_calibrated(result, 100.0);
+    end_case();
+  endtask
+
+  // freezes and errors near the step limit of 27 steps, 1 + 27 * 9 = 244 cycles
+  task automatic step_limit();
+    result_t result;
+
+    begin_case("offset -244.9 LSB at gamma0 = 4");
+    calibrate(-244.9, 4, result);
+    expect_calibrated(result, -244.9);
+    expect_that(result.cycles == 1 + 26 * 9, $sformatf("cycles %0d, expected a freeze on step 26", result.cycles));
+    end_case();
+
+    // bit 4 at half weight makes the search end on the step of the limit, where the freeze must win
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      begin_case($sformatf("freeze on step 27, bit 4 of %s at half weight, offset %.1f LSB", sign < 0 ? "trimn" : "trimp",
+                           sign * 236.5));
+      if (sign < 0)
+        weight_n[4] = 0.5 * weight_n[4];
+      else
+        weight_p[4] = 0.5 * weight_p[4];
+      calibrate(sign * 236.5, 4, result);
+      expect_that(result.done && !result.range_err, $sformatf("not frozen cleanly, %s", describe(result)));
+      expect_that(result.code == sign * 237 && result.cycles == 1 + 27 * 9,
+                  $sformatf("%s, expected code %0d on step 27 (244 cycles)", describe(result), sign * 237));
+      end_case();
+      ideal_amplifier();
+    end
+
+    // with bit 4 open the search never reaches a step of one LSB, so the limit ends it with range_err
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      begin_case($sformatf("step limit, bit 4 of %s open, offset %.3f LSB", sign < 0 ? "trimn" : "trimp",
+                           sign * 228.875));
+      if (sign < 0)
+        weight_n[4] = 0.0;
+      else
+        weight_p[4] = 0.0;
+      calibrate(sign * 228.875, 4, result);
+      expect_that(result.done && result.range_err && result.cycles == 1 + 27 * 9,
+                  $sformatf("%s, expected range_err at the limit (244 cycles)", describe(result)));
+      expect_that(result.code == sign * 228, $sformatf("code %0d, expected %0d", result.code, sign * 228));
+      end_case();
+      ideal_amplifier();
+    end
+  endtask
+
+  // an offset beyond the range holds the code at full scale for four steps
+  task automatic out_of_range();
+    result_t result;
+    real     beyond[4] = '{255.25, 256.0, 300.0, 1000.0};
+    int      steps;
+
+    for (int gamma = 0; gamma < 8; gamma++)
+      for (int which = 0; which < 4; which++)
+        for (int sign = -1; sign <= 1; sign += 2) begin
+          begin_case($sformatf("out of range, gamma0 = %0d, offset %.2f LSB", gamma, sign * beyond[which]));
+          calibrate(sign * beyond[which], gamma, result);
+          steps = (255 + first_step(gamma) - 1) / first_step(gamma) + 3;
+          expect_that(result.done && result.range_err, $sformatf("no range_err, %s", describe(result)));
+          expect_that(result.code == sign * 255, $sformatf("code %0d, expected %0d", result.code, sign * 255));
+          expect_that(result.cycles == 1 + 9 * steps,
+                      $sformatf("cycles %0d, expected %0d (four steps at full scale)", result.cycles, 1 + 9 * steps));
+          end_case();
+        end
+  endtask
+
+  function automatic bit outputs_in_reset();
+    return !cal && !hold && !strobe && trimp == 8'd0 && trimn == 8'd0 && code == 9'd0 && !done && !range_err;
+  endfunction
+
+  // reset asserted in the middle of a calibration, and after done and range_err
+  task automatic reset_cases();
+    result_t reference;
+    result_t result;
+
+    calibrate(-100.375, 5, reference);
+
+    begin_case("reset in the middle of a calibration");
+    offset_v = -100.375 * LSB;
+    gamma0   = 3'd5;
+    reset_controller();
+    result = empty_result();
+    for (int clock = 1; clock <= WAIT_CLOCKS + 40; clock++) begin
+      tick();
+      observe(result, clock);
+    end
+    expect_that(cal && !done && signed_code() != 0, "not calibrating 40 clocks after cal rose");
+    clk = 1'b1;
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b0;
+    #1;
+    expect_that(outputs_in_reset(), "outputs not cleared at once by rst_n");
+    #(HALF_PERIOD / 2 - 1);
+    clk = 1'b0;
+    #HALF_PERIOD;
+    repeat (2) begin
+      tick();
+      expect_that(outputs_in_reset(), "outputs left reset while rst_n is low");
+    end
+    reset_controller();
+    result = empty_result();
+    run_until_done(result, 1);
+    expect_that(result.cal_clock == WAIT_CLOCKS,
+                $sformatf("cal rose on edge %0d after release, expected %0d", result.cal_clock, WAIT_CLOCKS));
+    expect_that(result.code == reference.code && result.cycles == reference.cycles,
+                $sformatf("%s after the reset, against code %0d, cycles %0d", describe(result), reference.code,
+                          reference.cycles));
+    end_case();
+
+    begin_case("reset after done and after range_err");
+    calibrate(-100.375, 5, result);
+    rst_n = 1'b0;
+    #1;
+    expect_that(outputs_in_reset(), "done or code survived rst_n");
+    calibrate(1000.0, 5, result);
+    expect_that(result.range_err, "no range_err to clear");
+    rst_n = 1'b0;
+    #1;
+    expect_that(outputs_in_reset(), "range_err or code survived rst_n");
+    end_case();
+  endtask
+
+  // start edges while cal is high are ignored, and a later edge starts a new calibration
+  task automatic start_cases();
+    result_t reference;
+    result_t result;
+    int      rise_clock;
+
+    calibrate(150.625, 5, reference);
+
+    begin_case("power-up wait with start tied high");
+    expect_that(reference.cal_clock == WAIT_CLOCKS,
+                $sformatf("cal rose on edge %0d after release, expected %0d", reference.cal_clock, WAIT_CLOCKS));
+    end_case();
+
+    begin_case("start pulsed in the middle of a calibration");
+    offset_v = 150.625 * LSB;
+    reset_controller();
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == WAIT_CLOCKS + 30)
+        tick_with_start(1'b0);
+      else if (clock == WAIT_CLOCKS + 34)
+        tick_with_start(1'b1);
+      else
+        tick();
+      observe(result, clock);
+      if (result.cal_clock >= 0 && result.done_clock < 0)
+        expect_that(cal, $sformatf("cal fell on edge %0d before done", clock));
+    end
+    expect_that(result.code == reference.code && result.cycles == reference.cycles,
+                $sformatf("%s, against code %0d, cycles %0d without the pulse", describe(result), reference.code,
+                          reference.cycles));
+    end_case();
+
+    begin_case("start edge after done");
+    repeat (4) tick_with_start(1'b0);
+    expect_that(!cal && done, "cal rose or done fell with start low");
+    tick_with_start(1'b1);
+    result = empty_result();
+    run_until_done(result, 1);
+    expect_that(result.cal_clock == 3, $sformatf("cal rose on edge %0d after start, expected 3", result.cal_clock));
+    expect_that(result.code == reference.code && result.cycles == reference.cycles,
+                $sformatf("%s, against code %0d, cycles %0d", describe(result), reference.code, reference.cycles));
+    end_case();
+
+    begin_case("start low through the wait");
+    start = 1'b0;
+    reset_controller();
+    result = empty_result();
+    rise_clock = WAIT_CLOCKS + 36;
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == rise_clock)
+        tick_with_start(1'b1);
+      else
+        tick();
+      observe(result, clock);
+    end
+    expect_that(result.cal_clock == rise_clock + 3,
+                $sformatf("cal rose on edge %0d, expected %0d", result.cal_clock, rise_clock + 3));
+    expect_that(result.code == reference.code && result.cycles == reference.cycles,
+                $sformatf("%s, against code %0d, cycles %0d", describe(result), reference.code, reference.cycles));
+    end_case();
+
+    begin_case("start edge during the wait");
+    start = 1'b0;
+    reset_controller();
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == 20)
+        tick_with_start(1'b1);
+      else
+        tick();
+      observe(result, clock);
+    end
+    expect_that(result.cal_clock == WAIT_CLOCKS,
+                $sformatf("cal rose on edge %0d, expected %0d", result.cal_clock, WAIT_CLOCKS));
+    end_case();
+    start = 1'b1;
+  endtask
+
+  initial begin
+    summary_file   = 0;
+    histogram_file = 0;
+    misses_file    = 0;
+    if ($value$plusargs("record=%s", record_folder)) begin
+      summary_file   = $fopen({record_folder, "/calibration_sweep.csv"}, "w");
+      histogram_file = $fopen({record_folder, "/calibration_cycles.csv"}, "w");
+      misses_file    = $fopen({record_folder, "/calibration_misses.csv"}, "w");
+      if (summary_file == 0 || histogram_file == 0 || misses_file == 0)
+        $fatal(1, "cannot write the records in %s", record_folder);
+      $fdisplay(summary_file, "gamma0,offsets,misses,max_cycles,max_code_error_lsb");
+      $fdisplay(histogram_file, "gamma0,cycles,offsets");
+      $fdisplay(misses_file, "gamma0,offset_lsb,code,cycles,done,range_err");
+    end
+
+    ideal_amplifier();
+    sweep();
+    gamma_floor();
+    first_decision();
+    small_gamma_does_not_freeze_early();
+    step_limit();
+    out_of_range();
+    reset_cases();
+    start_cases();
+
+    if (summary_file != 0) begin
+      $fclose(summary_file);
+      $fclose(histogram_file);
+      $fclose(misses_file);
+    end
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

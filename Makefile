@@ -10,7 +10,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings clean
+.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings model-records clean
 
 all: cosim
 
@@ -86,6 +86,28 @@ crossings: cosim extract
 	  grep -E "^($$bench|row) " $$log || cat $$log; \
 	done; \
 	exit $$status
+
+# records of the real-number model, kept out of CI: the controller bench's calibration sweep
+# (every quarter-LSB offset of the range, both signs, every gamma0) and the linearity of both DACs
+# from the bit weights of MODEL_PARAMS
+MODEL_PARAMS := tests/cases/model_typical.params
+RECORDS := doc/records
+RECORD_RUNS := build/records
+
+model-records:
+	rm -rf $(RECORD_RUNS)
+	mkdir -p $(RECORD_RUNS) $(RECORDS)
+	$(MAKE) -s -C rtl bench BENCH_ARGS=+record=$(CURDIR)/$(RECORD_RUNS) >$(RECORD_RUNS)/bench.log
+	@grep -q '^failures = ' $(RECORD_RUNS)/bench.log || { cat $(RECORD_RUNS)/bench.log; echo "the bench did not finish"; exit 1; }
+	{ echo "# made by make model-records, the output of make -C rtl bench"; \
+	  grep -E '^(sweep|miss|cases|failures) ' $(RECORD_RUNS)/bench.log; } >$(RECORDS)/controller_bench.txt
+	for name in calibration_sweep calibration_cycles calibration_misses; do \
+	  { echo "# made by make model-records from the sweep of make -C rtl bench"; cat $(RECORD_RUNS)/$$name.csv; } \
+	    >$(RECORDS)/$$name.csv || exit 1; \
+	done
+	$(PYTHON) model/dac_linearity.py $(MODEL_PARAMS) $(RECORDS)/dac_linearity.csv $(RECORDS)/dac_linearity_summary.csv \
+	  --command "make model-records"
+	@cat $(RECORDS)/controller_bench.txt $(RECORDS)/dac_linearity_summary.csv
 
 clean:
 	rm -rf build

@@ -123,8 +123,8 @@ module coifa_ctrl_bench;
     run_until_done(result, 1);
   endtask
 
-  // amplifier
-  task automatic ideal_amplifier();
+  // typical amplifier with binary dacs and no comparator offset
+  task automatic typical_amplifier();
     for (int k = 0; k < 8; k++) begin
       weight_p[k] = -LSB * 2.0 ** k;
       weight_n[k] = LSB * 2.0 ** k;
@@ -321,7 +321,7 @@ module coifa_ctrl_bench;
       expect_that(result.code == sign * 237 && result.cycles == 1 + 27 * 9,
                   $sformatf("%s, expected code %0d on step 27 (244 cycles)", describe(result), sign * 237));
       end_case();
-      ideal_amplifier();
+      typical_amplifier();
     end
 
     // with bit 4 open the search never reaches a step of one LSB, so the limit ends it with range_err
@@ -337,7 +337,7 @@ module coifa_ctrl_bench;
                   $sformatf("%s, expected range_err at the limit (244 cycles)", describe(result)));
       expect_that(result.code == sign * 228, $sformatf("code %0d, expected %0d", result.code, sign * 228));
       end_case();
-      ideal_amplifier();
+      typical_amplifier();
     end
   endtask
 
@@ -511,7 +511,7 @@ module coifa_ctrl_bench;
       $fdisplay(misses_file, "gamma0,offset_lsb,code,cycles,done,range_err");
     end
 
-    ideal_amplifier();
+    typical_amplifier();
     sweep();
     gamma_floor();
     first_decision();

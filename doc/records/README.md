@@ -1,0 +1,25 @@
+# Model records
+
+These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller. They take about 2 s of CPU and are kept out of CI. Each file names the command that made it in its first line.
+
+## Calibration sweep
+
+The sweep is the one of the controller's self-checking bench (`make -C rtl bench`). The amplifier has the typical figures of `tests/cases/model_typical.params` (a DC gain of 3.5e4, a UGF of 41 MHz, binary DACs of 35 µV a LSB, no comparator offset). Every pre-trim offset from −254.75 LSB to +254.75 LSB in steps of a quarter LSB is calibrated at every gamma0 from 0 to 7, which is 2,039 offsets for each gamma0. The offsets of exactly ±255 LSB are left out, because there the null falls on the full-scale code and the comparator sees a zero residue, so the outcome depends on the rounding of the offset.
+
+A case is missed when the calibration ends without `done`, raises `range_err`, freezes more than 1 LSB from the null, or takes more than 250 cycles.
+
+| File | Contents |
+|---|---|
+| `controller_bench.txt` | the bench's summary for each gamma0, every missed case, and the totals |
+| `calibration_sweep.csv` | offsets, misses, the most cycles and the largest distance of the code from the null, for each gamma0 |
+| `calibration_cycles.csv` | how many offsets took each number of cycles, for each gamma0 |
+| `calibration_misses.csv` | every missed offset of the sweep |
+
+## DAC linearity
+
+`model/dac_linearity.py` sums the bit weights of a parameter file for every code of each DAC, as the model's offset equation does, and gives INL and DNL in LSB against the line through code 0 and full scale. The LSB carries the sign of the weights, so both DACs read alike. `make model-records MODEL_PARAMS=FILE` takes the weights from another file. The recorded run uses `tests/cases/model_typical.params`, whose weights are exactly binary, so every INL and DNL is zero there.
+
+| File | Contents |
+|---|---|
+| `dac_linearity.csv` | output in µV, INL and DNL of both DACs at every code |
+| `dac_linearity_summary.csv` | LSB, full scale and the worst INL and DNL of each DAC with their codes |

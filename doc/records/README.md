@@ -1,6 +1,6 @@
 # Model records
 
-These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller. They take about 2 s of CPU and are kept out of CI. Each file names the command that made it in its first line.
+These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller. Once the bench is built they take about 2 s of CPU, and they are kept out of CI. Each file names the command that made it in its first line.
 
 ## Calibration sweep
 

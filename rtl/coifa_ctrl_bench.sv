@@ -324,7 +324,7 @@ module coifa_ctrl_bench;
       typical_amplifier();
     end
 
-    // with bit 4 open the search never reaches a step of one LSB, so the limit ends it with range_err
+    // with bit 4 open the limit ends the search after three of the four steps of one LSB, with range_err
     for (int sign = -1; sign <= 1; sign += 2) begin
       begin_case($sformatf("step limit, bit 4 of %s open, offset %.3f LSB", sign < 0 ? "trimn" : "trimp",
                            sign * 228.875));

@@ -10,7 +10,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings model-records clean
+.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records clean
 
 all: cosim
 
@@ -19,6 +19,9 @@ cosim:
 
 rtl:
 	$(MAKE) -C rtl lint synth
+
+model:
+	$(MAKE) -C model
 
 layout: $(LAYOUT)
 
@@ -63,7 +66,7 @@ layout-plot: $(LAYOUT)
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT) doc/coifa_core_layout.png --width 600
 
 # the whole sign-off, every configuration even after a failure; signoff/pending lists what is still open
-test: cosim rtl check extract
+test: cosim rtl model check extract
 	@echo "pending items:"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 

@@ -7,8 +7,11 @@ LIBRARY := $(BUILD)/coifa_ctrl_cosim.so
 NGSPICE   ?= ngspice
 VERILATOR ?= verilator
 YOSYS     ?= yosys
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+RESET_TEST := $(BUILD)/coifa_ctrl_reset.vvp
 
-.PHONY: all cosim lint synth clean
+.PHONY: all cosim lint synth reset clean
 
 all: lint synth cosim
 
@@ -33,6 +36,14 @@ synth:
 	cd $(BUILD) && TMPDIR=/tmp $(YOSYS) -q -l synth.log -p \
 	    'read_slang $(SOURCES); synth -top coifa_ctrl; check -assert; select -assert-none t:*dlatch* t:*DLATCH*; stat' \
 	    </dev/null
+
+# the test exits non-zero when an output was unknown after reset
+reset: $(RESET_TEST)
+	$(VVP) -n $(RESET_TEST)
+
+$(RESET_TEST): $(RTL)/coifa_ctrl_reset.sv $(SOURCES) $(RTL)/Makefile
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $(RTL)/coifa_ctrl_reset.sv $(SOURCES)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,148 @@
+`timescale 1ns / 1ps
+
+module coifa_ctrl_reset;
+
+  localparam real PERIOD = 200.0;
+  localparam int OUTPUT_BITS = 30;
+  localparam int TIMEOUT_CLOCKS = 400;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'bx;
+  logic       start = 1'bx;
+  logic [2:0] gamma0 = 3'bx;
+  logic       comp = 1'bx;
+  logic       cal;
+  logic       hold;
+  logic       strobe;
+  logic [7:0] trimp;
+  logic [7:0] trimn;
+  logic [8:0] code;
+  logic       done;
+  logic       range_err;
+
+  coifa_ctrl dut (
+      .clk,
+      .rst_n,
+      .start,
+      .gamma0,
+      .comp,
+      .cal,
+      .hold,
+      .strobe,
+      .trimp,
+      .trimn,
+      .code,
+      .done,
+      .range_err
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // amplifier stand-in, offset in tenths of an LSB, latched by the strobe
+  int offset_tenths = 0;
+  int weight;
+
+  assign weight = code[8] ? -int'(code[7:0]) : int'(code[7:0]);
+
+  always @(posedge strobe) comp <= 10 * weight < offset_tenths;
+
+  // unknown outputs, each bit counted once from the first reset on
+  logic [OUTPUT_BITS-1:0] outputs;
+  logic [OUTPUT_BITS-1:0] unknown = '0;
+  logic                   watching = 1'b0;
+
+  assign outputs = {cal, hold, strobe, trimp, trimn, code, done, range_err};
+
+  always @(outputs or posedge watching)
+    if (watching)
+      for (int i = 0; i < OUTPUT_BITS; i++)
+        if ($isunknown(outputs[i])) unknown[i] = 1'b1;
+
+  function automatic string bit_name(int i);
+    if (i == 29) return "cal";
+    if (i == 28) return "hold";
+    if (i == 27) return "strobe";
+    if (i >= 19) return $sformatf("trimp[%0d]", i - 19);
+    if (i >= 11) return $sformatf("trimn[%0d]", i - 11);
+    if (i >= 2) return $sformatf("code[%0d]", i - 2);
+    if (i == 1) return "done";
+    return "range_err";
+  endfunction
+
+  // reset with unknown inputs, held over three clock edges
+  task automatic apply_reset();
+    start  = 1'bx;
+    gamma0 = 3'bx;
+    comp   = 1'bx;
+    @(negedge clk);
+    #30 rst_n = 1'b0;
+    #1 watching = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    #40 rst_n = 1'b1;
+  endtask
+
+  task automatic wait_done(input string label, input logic expect_error);
+    int clocks = 0;
+    while (!done) begin
+      @(posedge clk);
+      clocks++;
+      if (clocks > TIMEOUT_CLOCKS) $fatal(1, "%s: no done within %0d clocks", label, TIMEOUT_CLOCKS);
+    end
+    if (range_err !== expect_error) $fatal(1, "%s: range_err is %b", label, range_err);
+    $display("%s: offset %0.1f LSB, code %0d, range_err %b, %0d clocks", label,
+             offset_tenths / 10.0, weight, range_err, clocks);
+  endtask
+
+  task automatic pulse_start();
+    @(negedge clk) start = 1'b0;
+    repeat (3) @(negedge clk);
+    start = 1'b1;
+  endtask
+
+  initial begin
+    // first reset, then a start during the power-up wait
+    apply_reset();
+    #20;
+    start         = 1'b0;
+    gamma0        = 3'd5;
+    comp          = 1'b0;
+    offset_tenths = 374;
+    repeat (10) @(negedge clk);
+    start = 1'b1;
+    wait_done("positive offset", 1'b0);
+
+    offset_tenths = -906;
+    pulse_start();
+    @(posedge cal);
+    wait_done("negative offset", 1'b0);
+
+    offset_tenths = 3000;
+    gamma0        = 3'd7;
+    pulse_start();
+    @(posedge cal);
+    wait_done("beyond full scale", 1'b1);
+
+    // second reset in the middle of a calibration
+    offset_tenths = -1234;
+    pulse_start();
+    @(posedge cal);
+    repeat (40) @(posedge clk);
+    apply_reset();
+    #20;
+    start         = 1'b1;
+    gamma0        = 3'd2;
+    comp          = 1'b0;
+    offset_tenths = 57;
+    wait_done("after a reset in calibration", 1'b0);
+
+    repeat (5) @(posedge clk);
+
+    for (int i = OUTPUT_BITS - 1; i >= 0; i--)
+      if (unknown[i]) $display("unknown after reset: %s", bit_name(i));
+    $display("unknown_outputs = %0d", $countones(unknown));
+    if (unknown != '0) $fatal(1, "outputs were unknown after reset");
+    $finish;
+  end
+
+endmodule

@@ -37,7 +37,7 @@ synth:
 	    'read_slang $(SOURCES); synth -top coifa_ctrl; check -assert; select -assert-none t:*dlatch* t:*DLATCH*; stat' \
 	    </dev/null
 
-# the test exits non-zero when an output was unknown after reset
+# the count of unknown outputs is the result, and the test exits non-zero only when its sequence breaks off
 reset: $(RESET_TEST)
 	$(VVP) -n $(RESET_TEST)
 

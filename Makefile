@@ -10,7 +10,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings clean
+.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings flow clean
 
 all: cosim
 
@@ -86,6 +86,10 @@ crossings: cosim extract
 	  grep -E "^($$bench|row) " $$log || cat $$log; \
 	done; \
 	exit $$status
+
+# the controller through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

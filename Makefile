@@ -10,7 +10,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records clean
+.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records flow clean
 
 all: cosim
 
@@ -111,6 +111,10 @@ model-records:
 	$(PYTHON) model/dac_linearity.py $(MODEL_PARAMS) $(RECORDS)/dac_linearity.csv $(RECORDS)/dac_linearity_summary.csv \
 	  --command "make model-records"
 	@cat $(RECORDS)/controller_bench.txt $(RECORDS)/dac_linearity_summary.csv
+
+# the controller through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

@@ -10,8 +10,11 @@ BENCH_BINARY := $(BUILD)/bench/coifa_ctrl_bench
 NGSPICE   ?= ngspice
 VERILATOR ?= verilator
 YOSYS     ?= yosys
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+RESET_TEST := $(BUILD)/coifa_ctrl_reset.vvp
 
-.PHONY: all cosim lint synth bench clean
+.PHONY: all cosim lint synth bench reset clean
 
 all: lint synth cosim
 
@@ -49,6 +52,14 @@ synth:
 	cd $(BUILD) && TMPDIR=/tmp $(YOSYS) -q -l synth.log -p \
 	    'read_slang $(SOURCES); synth -top coifa_ctrl; check -assert; select -assert-none t:*dlatch* t:*DLATCH*; stat' \
 	    </dev/null
+
+# the count of unknown outputs is the result, and the test exits non-zero only when its sequence breaks off
+reset: $(RESET_TEST)
+	$(VVP) -n $(RESET_TEST)
+
+$(RESET_TEST): $(RTL)/coifa_ctrl_reset.sv $(SOURCES) $(RTL)/Makefile
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $(RTL)/coifa_ctrl_reset.sv $(SOURCES)
 
 clean:
 	rm -rf $(BUILD)

@@ -93,7 +93,7 @@ crossings: cosim extract
 # records of the real-number model, kept out of CI: the controller bench's calibration sweep
 # (every quarter-LSB offset of the range, both signs, every gamma0) and the linearity of both DACs
 # from the bit weights of MODEL_PARAMS
-MODEL_PARAMS := tests/cases/model_typical.params
+MODEL_PARAMS := tests/cases/model_tt_extracted.params
 RECORDS := doc/records
 RECORD_RUNS := build/records
 

@@ -18,18 +18,20 @@ set inputs [get_ports {rst_n start gamma0[*]}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# each output drives a kit-cell gate in the analog blocks, taken as 20 fF with its wire
 set_load 0.02 $outputs
 
-# rst_n, start and gamma0 come from logic on the same 5 MHz clock outside the controller,
-# which is given a fifth of the period; a min of 0 keeps a hold check at every input
+# rst_n, start and gamma0 are taken as launched on clk by logic outside the controller, which keeps
+# a fifth of the period. The min of 0 keeps a hold or removal check on each of them.
 set_input_delay -clock clk -max $budget $inputs
 set_input_delay -clock clk -min 0 $inputs
 
-# comp is the comparator's latch, which strobe sets on the falling edge; 20 ns is the bound
-# of the comparator's decision row, and the rising edge after it samples comp
+# comp comes from the comparator's latch, which strobe clocks from the falling edge, and the next
+# rising edge samples it. The 20 ns is the limit of the comparator's decision row.
 set_input_delay -clock clk -clock_fall -max 20.0 [get_ports comp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports comp]
 
-# the switch drivers, DACs and comparator are given a fifth of the period to settle before the next edge
+# the switches, DACs and comparator are given a fifth of the period to settle before the next edge
 set_output_delay -clock clk -max $budget $outputs
 set_output_delay -clock clk -min 0 $outputs

@@ -12,7 +12,7 @@ fail() {
   exit 1
 }
 
-# abc can hang with a long TMPDIR; an outer make's flags must not reach the flow's own make
+# abc can hang with a long TMPDIR, and an outer make's flags must not reach the flow's own make
 export TMPDIR=/tmp
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
@@ -26,7 +26,12 @@ if ! "${orfs[@]}" >"$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   fail "the flow failed, see $work/flow.log"
 fi
-if ! "${orfs[@]}" drc >"$work/drc.log" 2>&1; then
+
+# the platform's deck asks for 4 threads, so a copy with 2 is run
+deck=$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc
+grep -q 'threads(4)' "$deck" || fail "the thread count of $deck has changed"
+sed 's/threads(4)/threads(2)/' "$deck" >"$work/sky130hd.lydrc"
+if ! "${orfs[@]}" KLAYOUT_DRC_FILE="$work/sky130hd.lydrc" drc >"$work/drc.log" 2>&1; then
   tail -n 30 "$work/drc.log" >&2
   fail "the DRC failed, see $work/drc.log"
 fi

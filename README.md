@@ -87,6 +87,45 @@ On the extracted core both samples are negative before trim at every corner, so 
 
 The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`. The output sits 1.0 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
 
+## Real-number model
+
+`model/coifa_model.sv` models the analog part around the unchanged controller `rtl/coifa_ctrl.sv`. The input-referred offset at the applied code is the offset at code 0 plus the weight of every trim bit that is on, plus the offset that the release adds. In hold the output follows vcm plus that offset, and after `hold` falls it integrates open loop as vcm + Vos (1 + A (1 − exp(−2π f_u t / A))), clipped to the rails. The comparator compares the output with vcm plus its own offset at the rising edge of `strobe`, and an SR latch holds the decision.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| `offset_v` | input-referred offset at code 0 | operating point of the follower in calibration hold |
+| `weight_p0..7`, `weight_n0..7` | offset change with each trim bit alone | one operating point a bit |
+| `dc_gain` | open-loop DC gain | loop gain of the follower (the deck of the `loop` bench) |
+| `ugf_hz` | unity-gain frequency that gives the release gain | release transients at two codes, four LSB either side of the superposed null |
+| `release_offset_v` | offset added by the release | the same two transients |
+| `comp_offset_v` | comparator threshold about vcm | staircase of ±4 mV in 200 µV steps, up and down |
+| `vdd`, `clock_hz` | supply and bench clock | the corner, 5 MHz |
+
+The `model` bench (`benches/model.py`, a command bench) runs these simulations at each corner on the same netlists as the other benches, calibrates the model with its parameters (`build/model/coifa_model_run`, built by `make model`), runs the transistor calibration deck at the same corner, and prints `code_error`. It also prints every parameter it took, the LSB of each DAC and the DNL at the binary carries. The input-referred LSB must lie between 26.7 µV, which gives the 6.8 mV reach with 255 codes, and 40 µV, with which 1.5 LSB and the comparator term fill the residual budget at ss_hot. The DNL at the carries must be at most 0.5 LSB. Both rows are held at tt alone, so that a planted fault that reruns them costs one corner.
+
+Runs of `signoff sim signoff/coifa.toml model --corner CORNER` on the extracted core gave:
+
+| Corner | Offset at code 0 | LSB | Carry DNL | Release gain | Model code | Transistor code |
+|---|---|---|---|---|---|---|
+| tt | +0.5 µV | 34.58 µV | 0.030 LSB | 406 | 0 | 0 |
+| ss_cold | +160.6 µV | 30.54 µV | 0.050 LSB | 415 | +6 | +6 |
+| ff_hot | −292.6 µV | 37.77 µV | 0.023 LSB | 412 | −8 | −8 |
+| tt, sample 1 and 2 | −419.5 µV, −1008.1 µV | 34.83 µV to 35.18 µV | 0.27 to 0.45 LSB | 394 to 399 | −12, −28 | −12, −28 |
+
+The mismatch samples read a larger carry DNL because the merged netlist gives each bit's parallel units one shared mismatch draw (see the design review, R3.7), so a bit's current error is that of one unit rather than the average of its units. No row holds the samples' DNL.
+
+`make model-records` runs the records that are too long for CI. The controller's bench sweeps every pre-trim offset of the range in quarter-LSB steps at every gamma0, and `model/dac_linearity.py` gives the INL and DNL of every code of both DACs from the bit weights of the model bench at tt. Their results are in `doc/records/`.
+
+## Controller
+
+| Check | Command | Result |
+|---|---|---|
+| self-checking bench in Verilator around the model | `make -C rtl bench` | 16,409 cases, 0 failures |
+| reset test in Icarus, unknown inputs held in reset and released | `make -C rtl reset` | 0 outputs unknown after reset |
+| stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate | `make flow` (`flow/run.sh`) | setup slack 57.709 ns (slow), hold slack 0.159 ns (fast), 0 violations, 332 cells, 3,413 µm² |
+
+The `rtl` bench of the sign-off runs the first two and the `flow` bench runs the flow. The bench covers every quarter-LSB offset from −254.75 LSB to +254.75 LSB on both DACs at every gamma0 from 0 to 7, and the cases of the design review's DR5: the first decision keeps the starting step, gamma0 below 4 acts as 4, a freeze wins over the step limit on the same step, and offsets beyond the range end with `range_err` after four full-scale steps. It also asserts reset and pulses `start` in the middle of a calibration. An in-range calibration passes when it freezes within 1 LSB of the null in at most 250 cycles without `range_err`. The flow's cell count and area leave out taps, fill and decaps (434 cells and 3,541 µm² with them).
+
 ## Usage
 
 Each command builds what it needs from source on a fresh machine.
@@ -97,6 +136,8 @@ Each command builds what it needs from source on a fresh machine.
 | `make test` | builds the controller, lints and synthesises it, runs the unit tests, draws and extracts the core, prints `signoff/pending` and runs `signoff run` on `signoff/coifa_core.toml` and `signoff/coifa.toml` |
 | `make layout`, `make extract` | the core's GDS, and its merged extracted netlist |
 | `make plot`, `make layout-plot` | the calibration plot and the layout plot in `doc/` |
+| `make model`, `make model-records` | the model's runner, and the model's records in `doc/records/` |
+| `make -C rtl bench`, `make -C rtl reset`, `make flow` | the controller's bench around the model, its reset test, and its OpenROAD flow into `build/flow` |
 | `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
 
 `.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 410 s on 8 cores with an empty HOME (clean clone of commit ce8e739, 2026-12-25), with 2,585 s of CPU time, which puts a 2-core machine at about 25 minutes (estimated, not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
@@ -107,8 +148,10 @@ Each command builds what it needs from source on a fresh machine.
 |---|---|
 | `signoff` | the project's sign-off command; it runs every testbench at every corner and judges the figures against the locked limits |
 | ngspice 45 | every testbench, with the controller in `d_cosim` |
-| Verilator | builds the controller for `d_cosim` (through ngspice's `vlnggen`) and lints it |
-| Yosys with `read_slang` | synthesis check of the controller |
+| Verilator | builds the controller for `d_cosim` (through ngspice's `vlnggen`), the model's runner and the controller's self-checking bench, and lints them |
+| Icarus Verilog | the controller's reset test |
+| Yosys with `read_slang` | synthesis check of the controller, and synthesis in the flow |
+| OpenROAD and its flow scripts under `$FLOW_HOME` | place and route of the controller on sky130hd, timed at the slow and fast corners |
 | SKY130 PDK under `$PDK_ROOT` | transistor models, and the `sky130_fd_sc_hd` cells that drive the switches and, in the calibration testbench, the trim bits |
 | KLayout's Python module (`$PYTHON_EXE`) | draws the core and the layout plot |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
@@ -127,6 +170,7 @@ Each command builds what it needs from source on a fresh machine.
 | coifa_switches | `spice/coifa_switches.spice` | input, calibration and hold transmission gates with kit-cell drives |
 | coifa | `spice/coifa.spice` | the top |
 | coifa_ctrl | `rtl/coifa_ctrl.sv` | the calibration controller |
+| coifa_model | `model/coifa_model.sv` | real-number model of the amplifier around the controller |
 
 | Port | Direction | Description |
 |---|---|---|

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.8.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10.
 
 Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist. Other figures name the command that produced it, run from the project root after ``make cosim`` and ``make extract``.
 
@@ -33,12 +33,12 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - One LSB of dither, one LSB of DNL and the comparator offset over the release gain add to 82 µV at tt and 104 µV at ss_hot, above the stretch row.
      - minor
      - DNL at most 0.5 LSB at the major carries.
-     - ``calibration`` at ss_hot with both mismatch samples in ``signoff run`` (row offset_cal_stretch). The DNL run at the carries and the model bench are not built yet and are listed in the pending list.
+     - ``calibration`` at ss_hot with both mismatch samples in ``signoff run`` (row offset_cal_stretch). The model bench prints the bit weights at every corner, and the row model_dnl_carries holds the DNL at the binary carries at tt: 0.030 LSB (``signoff sim signoff/coifa.toml model --corner tt``, extracted core), 0.050 LSB at ss_cold and 0.023 LSB at ff_hot from the same bench at those corners. The full linearity from the tt weights is in the model records (``make model-records``): worst DNL 0.030 LSB and worst INL 0.027 LSB.
    * - DR5
      - With a starting step below 16 LSB, or a first decision counted as a reversal, the controller freezes at wrong codes or raises a false range error.
      - minor
      - The first decision never halves the step, pin values below 4 act as 4, a freeze wins over the step limit on the same step, and the limit is 27 steps.
-     - The controller's own bench over every offset and every gamma0 comes with the real-number model. It is not built yet and is listed in the pending list (row logic_bench).
+     - ``make -C rtl bench`` (row logic_bench through the ``rtl`` bench): every quarter-LSB offset from −254.75 LSB to +254.75 LSB at every gamma0, +100 LSB at gamma0 = 0, −244.9 LSB at gamma0 = 4 (frozen on step 26), two offsets with a weakened bit 4 that freeze on step 27 and reach the limit there, and offsets beyond the range. 16,409 cases, 0 failures. The planted fault ``first_decision_halves_step`` gives 3,885 failures.
    * - DR6
      - The two fixed mismatch samples can share a sign, so that no calibration exercises the other DAC.
      - minor
@@ -125,3 +125,13 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - minor
      - The DAC array was drawn first, since it keeps its sizes. The stage-1 script takes W, L and fingers from one table that follows the stage-1 schematic, so a resize is a one-line change.
      - ``signoff run signoff/coifa_core.toml``: DRC, LVS and extraction of the whole core. A redraw with the earlier cascode sizes from the same table also passed DRC and LVS against that schematic.
+   * - R3.9
+     - A slip in the drawn DAC alone breaks LVS, which is no catch for a model figure, and the model takes its bit weights from the same netlist, so the agreement of the codes would hold with a faulty DAC.
+     - serious
+     - The circuit fault that must move a model figure is planted in the trim reference of ``coifa_bias`` (256 reference units instead of 512, which doubles every unit current). The model bench prints the input-referred LSB, held by the row model_lsb (26.7 µV to 40 µV at tt), and the DNL at the carries has a row of its own.
+     - ``signoff sim signoff/coifa.toml model --corner tt`` on a copy with ``tests/faults/trim_reference_half_units.patch`` applied: LSB 69.1 µV, row model_lsb missed (34.6 µV without the fault), while model_agreement still holds (0 codes). In ``signoff run`` the fault is the entry ``trim_reference_half_units``.
+   * - R3.10
+     - A figure is named by its bench, so the locked logic figures ``rtl.failures`` and ``rtl.unknown_outputs`` must come from one bench named ``rtl``, and the flow's three figures from one named ``flow``.
+     - serious
+     - ``benches/rtl.sh`` runs ``make -C rtl bench`` (Verilator) and ``make -C rtl reset`` (Icarus) and prints both figures. It fails when either part prints no figure. ``flow/run.sh`` is the ``flow`` bench.
+     - ``signoff sim signoff/coifa.toml rtl --corner tt``: failures 0, unknown outputs 0. ``signoff sim`` of the ``flow`` bench in a scratch configuration: setup slack 57.709 ns, hold slack 0.159 ns, 0 violations.

@@ -88,6 +88,11 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - minor
      - ``make crossings`` runs the shortest bench of each block (loop, step, startup, comparator and trim with two samples, and calibration at two crossings) at nine added corners from ``crossings/coifa_crossings.toml``: ff at 105 °C and 1.7 V, ss with res and cap low and ff with res and cap high, each at 1.7 V and 1.9 V and at −40 °C and 105 °C. It is not part of CI.
      - ``make crossings`` on the schematic of the gain change (R3.1), 10 min 39 s. Every row met at every crossing. Least phase margin 65.6° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.8 MHz (ff, res and cap high, 105 °C, 1.7 V), longest settling 62.7 ns (same), longest start-up 0.94 µs, most power 0.879 mW, longest comparator decision 2.75 ns, least trim cover 4.29 with two samples. Trim with 30 samples at the two crossings of least reach gave a worst cover of 3.32 (ss, res and cap low, −40 °C, 1.9 V). The calibrations at ss, res and cap low, −40 °C, 1.7 V and at ff, 105 °C, 1.7 V froze every run without a range error, within 36.2 µV and 118 cycles. Rerun with ``make crossings`` on the extracted core (commit ce8e739), 11 min 35 s: every row met at every crossing except ``cal_sample_positive``, which fails at both calibrated crossings as at the four corners (R3.6), so the target ends with an error. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.9 MHz and longest settling 64.5 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), least trim cover 7.60 with two samples, and calibrated offsets within 23.6 µV and 109 cycles.
+   * - R3.5
+     - The DAC unit current and the tail are copies of one bench current, while the pair's gm per ampere falls with temperature, so the LSB grew from 30.3 µV at −40 °C to 37.7 µV at 105 °C (tt). A part trimmed at 27 °C drifts by its code times that change, and over 30 mismatch samples at tt two samples drifted by 5.5 µV/°C and 5.6 µV/°C (codes −110 and +90), above the stretch row.
+     - serious (stretch row)
+     - The copy that feeds the trim reference diode is an lvt NMOS of 2.36 µm by 3 µm on the bench-current diode's gate (was a standard NMOS of 13.6 µm by 8.5 µm), whose current falls with temperature, so the LSB reads 34.6 µV, 34.7 µV and 34.5 µV at −40 °C, 25 °C and 105 °C. One attempt, kept (see the trim reference note). The model change redrew every mismatch sample.
+     - The drift command bench (``benches/drift.py``, trim search at 27 °C, then −40 °C to 105 °C in steps of 5 °C) with ``--samples 30`` at tt: worst 2.17 µV/°C and mean 1.10 µV/°C (was 5.56 µV/°C and 1.50 µV/°C), nominal 0.95 µV/°C, samples 1 and 2 at 1.11 µV/°C and 0.47 µV/°C. Every row was rerun at the four corners with ``signoff sim`` on the new netlist and held (trim cover at least 3.87, reach at least 7.85 mV over 30 samples, calibrated offsets within 44.2 µV in at most 127 cycles).
    * - R3.6
      - Once the core is extracted, every finger and DAC unit is a device with its own mismatch draw, so the two fixed samples are new draws and may share a sign.
      - minor

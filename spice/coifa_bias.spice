@@ -29,9 +29,10 @@ xgap3 rg2 vbpc vdd sky130_fd_pr__res_high_po w=2 l=72
 xmirpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * trim reference, 512 dac units fed by a copy of the bench current
-* the copy is long because its match sets the trim range of every sample
 * the reference holds half of the 1022 units on vbt, so the line settles within 10 us of power-up
-xmirt vbt ibias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=8.5 ad=3.94 as=3.94 pd=27.8 ps=27.8
+* the copy is lvt, so its current falls with temperature as the pair's gm does and the lsb stays near 34.6 uV
+* l = 3 gives that slope. Changing this device's model redrew every later mismatch sample
+xmirt vbt ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.36 l=3 ad=0.68 as=0.68 pd=5.3 ps=5.3
 xunit vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 mult=512 m=512 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * wire loads

@@ -10,7 +10,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings clean
+.PHONY: all cosim rtl layout extract check calibrate plot layout-plot test crossings curves clean
 
 all: cosim
 
@@ -86,6 +86,25 @@ crossings: cosim extract
 	  grep -E "^($$bench|row) " $$log || cat $$log; \
 	done; \
 	exit $$status
+
+# datasheet curves, kept out of CI: each bench's runs go to its own folder, then the plots into doc/
+CURVES := datasheet/coifa_curves.toml
+CURVE_RUNS := build/curves
+PLOT_CURVES := $(VENV)/bin/python scripts/plot_curves.py
+
+curves: $(VENV)/bin/python extract
+	@mkdir -p $(CURVE_RUNS)
+	$(SIGNOFF) sim $(CURVES) loop --corner ff_hot,ss_hot,ss_cold -j 2 --out $(CURVE_RUNS)/loop
+	$(SIGNOFF) sim $(CURVES) step --corner tt,ss_hot,ff_hot -j 2 --out $(CURVE_RUNS)/step
+	$(SIGNOFF) sim $(CURVES) rejection --corner tt,ss_cold,ff_hot -j 2 --out $(CURVE_RUNS)/rejection
+	$(SIGNOFF) sim $(CURVES) noise --corner tt,ss_hot,ff_hot -j 2 --out $(CURVE_RUNS)/noise
+	$(SIGNOFF) sim $(CURVES) drift --corner tt --samples 30 -j 2 --out $(CURVE_RUNS)/drift
+	$(PLOT_CURVES) loop $(CURVE_RUNS) doc/loop_gain.png --corners ff_hot,ss_hot,ss_cold
+	$(PLOT_CURVES) step $(CURVE_RUNS) doc/step_response.png --corners tt,ss_hot,ff_hot
+	$(PLOT_CURVES) rejection $(CURVE_RUNS) doc/rejection.png --corners tt,ss_cold,ff_hot
+	$(PLOT_CURVES) noise $(CURVE_RUNS) doc/noise.png --corners tt,ss_hot,ff_hot
+	$(PLOT_CURVES) offsets $(CURVE_RUNS) doc/offset_trim.png --samples 30
+	$(PLOT_CURVES) drift $(CURVE_RUNS) doc/drift.png --corners tt,tt_sample_1,tt_sample_2
 
 clean:
 	rm -rf build

@@ -98,13 +98,14 @@ curves: $(VENV)/bin/python extract
 	$(SIGNOFF) sim $(CURVES) step --corner tt,ss_hot,ff_hot -j 2 --out $(CURVE_RUNS)/step
 	$(SIGNOFF) sim $(CURVES) rejection --corner tt,ss_cold,ff_hot -j 2 --out $(CURVE_RUNS)/rejection
 	$(SIGNOFF) sim $(CURVES) noise --corner tt,ss_hot,ff_hot -j 2 --out $(CURVE_RUNS)/noise
+	$(SIGNOFF) sim $(CURVES) drift --corner tt --out $(CURVE_RUNS)/drift_nominal
 	$(SIGNOFF) sim $(CURVES) drift --corner tt --samples 30 -j 2 --out $(CURVE_RUNS)/drift
 	$(PLOT_CURVES) loop $(CURVE_RUNS) doc/loop_gain.png --corners ff_hot,ss_hot,ss_cold
 	$(PLOT_CURVES) step $(CURVE_RUNS) doc/step_response.png --corners tt,ss_hot,ff_hot
 	$(PLOT_CURVES) rejection $(CURVE_RUNS) doc/rejection.png --corners tt,ss_cold,ff_hot
 	$(PLOT_CURVES) noise $(CURVE_RUNS) doc/noise.png --corners tt,ss_hot,ff_hot
 	$(PLOT_CURVES) offsets $(CURVE_RUNS) doc/offset_trim.png --samples 30
-	$(PLOT_CURVES) drift $(CURVE_RUNS) doc/drift.png --corners tt,tt_sample_1,tt_sample_2
+	$(PLOT_CURVES) drift $(CURVE_RUNS) doc/drift.png --corners drift_nominal/tt,tt_sample_1,tt_sample_2
 
 clean:
 	rm -rf build

@@ -31,8 +31,8 @@ def read_figures(path):
     return figures
 
 
-def run_folder(runs, bench, run):
-    return os.path.join(runs, bench, "spec", bench, run)
+def run_folder(runs, bench, run, out=None):
+    return os.path.join(runs, out or bench, "spec", bench, run)
 
 
 def save(figure, output):
@@ -139,8 +139,10 @@ def offsets(runs, output, count):
 
 def drift(runs, output, names):
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
-    for name in names:
-        folder = run_folder(runs, "drift", name)
+    for entry in names:
+        # the nominal run has an output folder of its own, named before the slash
+        out, _, name = entry.rpartition("/")
+        folder = run_folder(runs, "drift", name, out or None)
         temp, offset = read_columns(os.path.join(folder, "sweep.dat"), 2)
         figures = read_figures(os.path.join(folder, "command.log"))
         title = "nominal" if name == "tt" else name.replace("tt_sample_", "sample ")

@@ -119,6 +119,17 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
        ff_hot  −773.3 µV  −1402.1 µV
        ======= ========== ==========
 
+       The lvt trim reference copy of R3.5 redrew both samples once more, and both stay negative at every corner (``signoff sim signoff/coifa.toml trim --corner tt,ss_cold,ss_hot,ff_hot --samples 30``, samples 1 and 2).
+
+       ======= ========== ==========
+       corner  sample 1   sample 2
+       ======= ========== ==========
+       tt      −1149.3 µV −1385.4 µV
+       ss_cold −1150.5 µV −1245.8 µV
+       ss_hot  −987.1 µV  −1232.7 µV
+       ff_hot  −1300.2 µV −1657.3 µV
+       ======= ========== ==========
+
        No calibration of the sign-off therefore exercises the DAC of positive codes, and the row ``cal_sample_positive`` fails at every corner. It stands in the pending list with this reason, because only a larger sample count in the locked mismatch rows can restore a sample of each sign. The row ``cal_sample_negative`` holds at every corner.
    * - R3.7
      - The extracted core has about six times the devices of the schematic core, and a calibration transient grows with them.

@@ -98,6 +98,7 @@ Each command builds what it needs from source on a fresh machine.
 | `make layout`, `make extract` | the core's GDS, and its merged extracted netlist |
 | `make plot`, `make layout-plot` | the calibration plot and the layout plot in `doc/` |
 | `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
+| `make curves` | the datasheet's curves from `datasheet/coifa_curves.toml` (loop gain, step, PSRR and CMRR, noise estimate, offset before and after trim over 30 samples, drift), plotted into `doc/` (outside CI, about 7 minutes on 2 cores) |
 
 `.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 410 s on 8 cores with an empty HOME (clean clone of commit ce8e739, 2026-12-25), with 2,585 s of CPU time, which puts a 2-core machine at about 25 minutes (estimated, not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
 
@@ -141,7 +142,7 @@ Each command builds what it needs from source on a fresh machine.
 
 The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 146 to 182 clocks over the four corners and both mismatch samples, at most 182 clocks (36.4 µs) at tt with sample 1, in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
 
-Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+The datasheet, with the typical curves and the runs that made them, is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
 ## References
 

@@ -13,6 +13,7 @@ SWEEP = tuple(range(-40, 106, 5))
 # a repeated op at the held code must give the search's value, or the draws have moved
 REPEAT_TOLERANCE = 1e-7
 
+# ngspice exits with 0 after most errors, so its log is searched as well
 FAILURES = re.compile(
     r"error|abort|fatal|timestep too small|singular|no convergence|stepping failed"
     r"|not available|no such vector|unknown|cannot|can't",

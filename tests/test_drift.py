@@ -51,6 +51,14 @@ class BitsTest(unittest.TestCase):
             drift.bits(256)
 
 
+class DeckTest(unittest.TestCase):
+    def test_negative_code_drives_the_inverting_dac(self):
+        text = drift.deck(-3, ["op"], "header.spice", "cells.spice", "/root")
+        for line in ("vn0 trimn0 0 {1*vdd}", "vn1 trimn1 0 {1*vdd}", "vn2 trimn2 0 {0*vdd}", "vp0 trimp0 0 {0*vdd}"):
+            self.assertIn(line, text.splitlines())
+        self.assertTrue(text.splitlines()[0].startswith("coifa"))
+
+
 class DriftTest(unittest.TestCase):
     def curve(self, cold_slope, hot_slope):
         return {

@@ -18,7 +18,7 @@ Full tracking gives the lowest worst case at the same mean, although samples 1 a
 
 ## Attempt 1: a low-threshold reference copy
 
-The copy of the bench current that feeds the 512-unit reference diode (`xmirt`) was changed from a standard NMOS of 13.6 µm by 8.5 µm to an lvt NMOS (`nfet_01v8_lvt`) of 2.36 µm by 3 µm on the same gate. Its threshold sits about 0.1 V below that of the bench-current diode, so its overdrive is the diode's plus that gap. As the temperature rises the diode's overdrive grows with the falling mobility, the fixed gap becomes a smaller part of it, and the copy's current falls. At tt the unit current became 15.97 nA, 13.91 nA and 12.60 nA at −40 °C, 25 °C and 105 °C, close to the ideal full tracking (1.147 and 0.907 of the 25 °C value, where the ideal is 1.139 and 0.916). The length of 3 µm was chosen from lengths of 1 µm to 16 µm, because the longer copies overshoot the ideal and the shorter ones fall short. The width sets the 27 °C unit current equal to the old one within 0.5%.
+The copy of the bench current that feeds the 512-unit reference diode (`xmirt`) was changed from a standard NMOS of 13.6 µm by 8.5 µm to an lvt NMOS (`nfet_01v8_lvt`) of 2.36 µm by 3 µm on the same gate. Its threshold sits 0.08 V below that of the bench-current diode (0.45 V against 0.54 V at tt, where the diode has 0.18 V of overdrive), so its overdrive is the diode's plus that gap. As the temperature rises the diode's overdrive grows with the falling mobility, the fixed gap becomes a smaller part of it, and the copy's current falls. At tt the unit current became 15.97 nA, 13.91 nA and 12.60 nA at −40 °C, 25 °C and 105 °C, close to the ideal full tracking (1.148 and 0.905 of the 25 °C value, where the ideal is 1.139 and 0.916). The length of 3 µm was chosen from lengths of 1 µm to 16 µm, because the longer copies overshoot the ideal and the shorter ones fall short. The width sets the 27 °C unit current equal to the old one within 0.5%.
 
 Changing the model of the device changed the mismatch draws of every later device, although no instance was added or removed and both models take two draws. All 30 samples are therefore new draws, and their drift is compared with the old set by its statistics. Both fixed samples are still negative before trim at every corner (−1149 µV and −1385 µV at tt), as before the change, so the row `cal_sample_positive` stays open for the same reason and `cal_sample_negative` holds.
 
@@ -39,7 +39,7 @@ Changing the model of the device changed the mismatch draws of every later devic
 | supply_power at tt, startup | 0.821 mW, 0.99 µs | 0.821 mW, 0.99 µs (ss_cold) | at most 1.3 mW, 10 µs |
 | dc_gain, ugf, phase_margin, settling | 90.8 dB, 41.2 MHz, 64.6°, 63.1 ns | 90.8 dB, 41.2 MHz, 64.6°, 63.6 ns | |
 
-Every row holds at every corner, so the attempt is kept. The LSB now reads 34.6 µV, 34.7 µV and 34.5 µV at −40 °C, 25 °C and 105 °C (tt, nominal circuit, codes −16 and +16). The calibrated offsets are larger than before (up to 44 µV), because the calibrations end on new samples and codes and the controller's dither of one LSB decides where each freezes. They stay inside the specification's stretch limit of 100 µV. The figures of the old column come from the clean-clone run of the README, except the reach over 30 samples and the `vbt` settling, which were run here on the old netlist.
+Every row holds at every corner, so the attempt is kept. The LSB now reads 34.6 µV, 34.7 µV and 34.5 µV at −40 °C, 25 °C and 105 °C (tt, nominal circuit, codes −16 and +16). The calibrated offsets are larger than before (up to 44 µV), because the calibrations end on new samples and codes and the controller's dither of one LSB decides where each freezes. They stay inside the specification's stretch limit of 100 µV. The figures of the old column come from the clean-clone run of the README, except the drift, the reach over 30 samples and the `vbt` settling, which were run on the old netlist with the commands below.
 
 The reach at ss_cold rose by 6%, because the cold unit current is larger, and the least reach moved to ss_hot. The spread of the reach over the samples is set by the copy's own match. The lvt copy has a sixteenth of the old gate area but a larger overdrive, and the reach sigma grew by about 30%.
 

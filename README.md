@@ -73,19 +73,19 @@ Magic extracts every unit and finger as a device of its own (958 devices), which
 
 ## Calibration at the typical corner
 
-`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, on the extracted core, and prints their figures.
+`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, on the extracted core, and prints their figures. The table comes from `signoff sim signoff/coifa.toml calibration --corner tt --samples 2` at commit b2b61f0, after the trim reference change of the design review's case R3.5, which redrew both samples.
 
 | Run | Pre-trim offset | Frozen code | Cycles from cal | Cycles from reset | Calibrated offset |
 |---|---|---|---|---|---|
 | nominal | +0.5 µV | 0 | 100 | 164 | +0.5 µV |
-| sample 1 | −419.5 µV | −12 | 118 | 182 | +5.6 µV |
-| sample 2 | −1008.1 µV | −28 | 91 | 155 | −30.2 µV |
+| sample 1 | −1149.3 µV | −32 | 109 | 173 | −29.1 µV |
+| sample 2 | −1385.4 µV | −38 | 109 | 173 | −40.0 µV |
 
 On the extracted core both samples are negative before trim at every corner, so the calibrations of the sign-off never step to positive codes (see the design review, case R3.6). The row `cal_sample_positive` therefore stands in `signoff/pending`. On the schematic the two samples had opposite signs.
 
 ![Calibration of mismatch sample 2 at tt](doc/calibration_tt.png)
 
-The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`. The output sits 1.0 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
+The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`, here the run of the table. The output sits 1.4 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
 
 ## Usage
 

@@ -73,19 +73,19 @@ Magic extracts every unit and finger as a device of its own (958 devices), which
 
 ## Calibration at the typical corner
 
-`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, on the extracted core, and prints their figures.
+`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, on the extracted core, and prints their figures. The table comes from `signoff sim signoff/coifa.toml calibration --corner tt --samples 2` at commit b2b61f0, after the trim reference change of the design review's case R3.5, which redrew both samples.
 
 | Run | Pre-trim offset | Frozen code | Cycles from cal | Cycles from reset | Calibrated offset |
 |---|---|---|---|---|---|
 | nominal | +0.5 µV | 0 | 100 | 164 | +0.5 µV |
-| sample 1 | −419.5 µV | −12 | 118 | 182 | +5.6 µV |
-| sample 2 | −1008.1 µV | −28 | 91 | 155 | −30.2 µV |
+| sample 1 | −1149.3 µV | −32 | 109 | 173 | −29.1 µV |
+| sample 2 | −1385.4 µV | −38 | 109 | 173 | −40.0 µV |
 
 On the extracted core both samples are negative before trim at every corner, so the calibrations of the sign-off never step to positive codes (see the design review, case R3.6). The row `cal_sample_positive` therefore stands in `signoff/pending`. On the schematic the two samples had opposite signs.
 
 ![Calibration of mismatch sample 2 at tt](doc/calibration_tt.png)
 
-The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`. The output sits 1.0 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
+The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`, here the run of the table. The output sits 1.4 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
 
 ## Real-number model
 
@@ -139,6 +139,7 @@ Each command builds what it needs from source on a fresh machine.
 | `make model`, `make model-records` | the model's runner, and the model's records in `doc/records/` |
 | `make -C rtl bench`, `make -C rtl reset`, `make flow` | the controller's bench around the model, its reset test, and its OpenROAD flow into `build/flow` |
 | `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
+| `make curves` | the datasheet's curves from `datasheet/coifa_curves.toml` (loop gain, step, PSRR and CMRR, noise estimate, offset before and after trim over 30 samples, drift), plotted into `doc/` (outside CI, about 7 minutes on 2 cores) |
 
 `.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 410 s on 8 cores with an empty HOME (clean clone of commit ce8e739, 2026-12-25), with 2,585 s of CPU time, which puts a 2-core machine at about 25 minutes (estimated, not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
 
@@ -185,7 +186,7 @@ Each command builds what it needs from source on a fresh machine.
 
 The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 146 to 182 clocks over the four corners and both mismatch samples, at most 182 clocks (36.4 µs) at tt with sample 1, in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
 
-Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+The datasheet, with the typical curves and the runs that made them, is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
 ## References
 

@@ -17,7 +17,7 @@ A case is missed when the calibration ends without `done`, raises `range_err`, f
 
 ## DAC linearity
 
-`model/dac_linearity.py` sums the bit weights of a parameter file for every code of each DAC, as the model's offset equation does, and gives INL and DNL in LSB against the line through code 0 and full scale. The LSB carries the sign of the weights, so both DACs read alike. The recorded run takes the weights of `tests/cases/model_tt_extracted.params`, which the model bench wrote at tt on the extracted core (`signoff sim signoff/coifa.toml model --corner tt`). There the worst DNL is 0.030 LSB (trimn, code 128) and the worst INL 0.027 LSB (trimn, code 96). `make model-records MODEL_PARAMS=FILE` takes the weights from another file.
+`model/dac_linearity.py` sums the bit weights of a parameter file for every code of each DAC, as the model's offset equation does, and gives INL and DNL in LSB against the line through code 0 and full scale. The LSB carries the sign of the weights, so both DACs read alike. The recorded run takes the weights of `tests/cases/model_tt_extracted.params`, which the model bench wrote at tt on the extracted core in the sign-off run of `make test` at commit ec21e48. There the worst DNL is 0.030 LSB (trimn, code 128) and the worst INL 0.027 LSB (trimn, code 96). `make model-records MODEL_PARAMS=FILE` takes the weights from another file.
 
 | File | Contents |
 |---|---|

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10.
 
-Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist. Other figures name the command that produced it, run from the project root after ``make cosim`` and ``make extract``.
+Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. Other figures name the command that produced it, run from the project root after ``make cosim`` and ``make extract``.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - A trim reach of 6.5 mV against a pre-trim sigma of 2.0 mV covers 2.7 sigma, and one of the 30 fixed samples misses the 20% margin with odds of 18%.
      - serious
      - Pre-trim sigma at most 1.35 mV and a reach of at least 6.8 mV at ss_cold.
-     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover 3.35 (sample 12, limit 1.2), pre-trim offsets from −2.03 mV to +2.31 mV with a sigma of 1.08 mV, and a reach from 7.42 mV to 8.21 mV on the schematic. On the extracted core the worst cover is 2.19 (ss_cold, sample 7, row trim_cover in ``make test``).
+     - ``signoff sim signoff/coifa.toml trim --corner ss_cold --samples 30``: worst cover 3.35 (sample 12, limit 1.2), pre-trim offsets from −2.03 mV to +2.31 mV with a sigma of 1.08 mV, and a reach from 7.42 mV to 8.21 mV on the schematic. On the extracted core the worst cover is 2.19 (ss_cold, sample 7, row trim_cover in ``make test``), and 3.87 (ff_hot, sample 15) in the run of commit ec21e48.
    * - DR4
      - One LSB of dither, one LSB of DNL and the comparator offset over the release gain add to 82 µV at tt and 104 µV at ss_hot, above the stretch row.
      - minor
      - DNL at most 0.5 LSB at the major carries.
-     - ``calibration`` at ss_hot with both mismatch samples in ``signoff run`` (row offset_cal_stretch). The model bench prints the bit weights at every corner, and the row model_dnl_carries holds the DNL at the binary carries at tt: 0.030 LSB (``signoff sim signoff/coifa.toml model --corner tt``, extracted core), 0.050 LSB at ss_cold and 0.023 LSB at ff_hot from the same bench at those corners. The full linearity from the tt weights is in the model records (``make model-records``): worst DNL 0.030 LSB and worst INL 0.027 LSB.
+     - ``calibration`` at ss_hot with both mismatch samples in ``signoff run`` (row offset_cal_stretch). The model bench prints the bit weights at every corner, and the row model_dnl_carries holds the DNL at the binary carries at tt: 0.030 LSB in the run of commit ec21e48 on the extracted core, where the same bench gave 0.058 LSB at ss_cold, 0.024 LSB at ss_hot and 0.023 LSB at ff_hot. The full linearity from the tt weights is in the model records (``make model-records``): worst DNL 0.030 LSB and worst INL 0.027 LSB.
    * - DR5
      - With a starting step below 16 LSB, or a first decision counted as a reversal, the controller freezes at wrong codes or raises a false range error.
      - minor
@@ -53,7 +53,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - About 20 calibration transients may not fit the CI time.
      - minor
      - One DAC cascode a bit, a 1 ns time step limit and a transient that ends after the frozen code's offset is measured.
-     - One calibration run on the extracted core takes 195 s at ss_hot on one thread, and the whole CI took 410 s on 8 cores (clean clone of commit ce8e739, 2026-12-25). See R3.7.
+     - One calibration run on the extracted core takes 195 s at ss_hot on one thread, and the whole CI took 410 s on 8 cores (clean clone of commit ce8e739, 2026-12-25), and 648 s with the model bench, the flow, the drift bench and the planted faults added (commit ec21e48). See R3.7.
    * - R2.1
      - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
      - minor
@@ -77,7 +77,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - ``cycles`` counts from ``cal`` rising, while a user budgets the time from reset release.
      - minor
      - The calibration testbench also prints ``cycles_from_reset``, from ``rst_n`` rising to ``done``, and the README gives its worst case.
-     - ``make test``: 146 to 182 clocks over the four corners and both samples, at most 182 clocks (36.4 µs) at tt with sample 1, on the extracted core.
+     - ``make test``: 146 to 182 clocks over the four corners and both samples, at most 182 clocks (36.4 µs) at tt with sample 1, on the extracted core. In the run of commit ec21e48, on the samples of the lvt trim reference (R3.5), 155 to 191 clocks, at most 191 clocks (38.2 µs) at ff_hot with sample 2.
    * - R3.3
      - ``make plot`` imports matplotlib, which nothing installs.
      - minor
@@ -145,9 +145,9 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - A slip in the drawn DAC alone breaks LVS, which is no catch for a model figure, and the model takes its bit weights from the same netlist, so the agreement of the codes would hold with a faulty DAC.
      - serious
      - The circuit fault that must move a model figure is planted in the trim reference of ``coifa_bias`` (256 reference units instead of 512, which doubles every unit current). The model bench prints the input-referred LSB, held by the row model_lsb (26.7 µV to 40 µV at tt), and the DNL at the carries has a row of its own.
-     - ``signoff sim signoff/coifa.toml model --corner tt`` on a copy with ``tests/faults/trim_reference_half_units.patch`` applied: LSB 69.1 µV, row model_lsb missed (34.6 µV without the fault), while model_agreement still holds (0 codes). In ``signoff run`` the fault is the entry ``trim_reference_half_units``.
+     - ``signoff sim signoff/coifa.toml model --corner tt`` on a copy with ``tests/faults/trim_reference_half_units.patch`` applied: LSB 69.1 µV, row model_lsb missed (34.6 µV without the fault), while model_agreement still holds (0 codes). In ``signoff run`` the fault is the entry ``trim_reference_half_units``, caught in the run of commit ec21e48 with 69.136 µV at tt.
    * - R3.10
      - A figure is named by its bench, so the locked logic figures ``rtl.failures`` and ``rtl.unknown_outputs`` must come from one bench named ``rtl``, and the flow's three figures from one named ``flow``.
      - serious
      - ``benches/rtl.sh`` runs ``make -C rtl bench`` (Verilator) and ``make -C rtl reset`` (Icarus) and prints both figures. It fails when either part prints no figure. ``flow/run.sh`` is the ``flow`` bench.
-     - ``signoff sim signoff/coifa.toml rtl --corner tt``: failures 0, unknown outputs 0. ``signoff sim`` of the ``flow`` bench in a scratch configuration: setup slack 57.709 ns, hold slack 0.159 ns, 0 violations.
+     - ``signoff sim signoff/coifa.toml rtl --corner tt``: failures 0, unknown outputs 0. The run of commit ec21e48: setup slack 57.709 ns, hold slack 0.159 ns, 0 violations, and the planted ``first_decision_halves_step`` caught with 3,885 failed cases.

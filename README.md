@@ -27,39 +27,50 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
 
 ## Results
 
-Every row of the specification with its limit and the worst figure over its corners. The core (`coifa_stage1` and both DACs) is drawn, and every bench that uses it simulates its extracted netlist with Magic's capacitance. The other blocks are simulated from their schematics with estimated wire loads. Signoff's table of values (`build/signoff/coifa/spec/values.csv`) labels these mixed runs `schematic`, while the netlist of each run (`cells.spice` in its run folder) holds `coifa_core` as the merged extracted netlist, and the core's own configuration labels its rows `layout`. The run is `make test` on a clean clone of commit ce8e739 on 2026-12-25, which ends in `signoff run signoff/coifa_core.toml` and `signoff run signoff/coifa.toml`.
+Every row of the specification with its limit and the worst figure over its corners. The core (`coifa_stage1` and both DACs) is drawn, and every bench that uses it simulates its extracted netlist with Magic's capacitance. The other blocks are simulated from their schematics with estimated wire loads. Signoff's table of values (`build/signoff/coifa/spec/values.csv`) labels these mixed runs `schematic`, while the netlist of each run (`cells.spice` in its run folder) holds `coifa_core` as the merged extracted netlist, and the core's own configuration labels its rows `layout`. The run is `make test` on a clean clone of commit ec21e48 on 2026-12-25, which ends in `signoff run signoff/coifa_core.toml` and `signoff run signoff/coifa.toml`.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | function_tt (calibrated offset, tt) | ≤ 150 µV | +0.5 µV | tt | extracted core |
-| offset_cal | ≤ 150 µV | 15.6 µV | ss_hot | extracted core |
-| offset_cal_mismatch (2 samples) | ≤ 150 µV | −30.2 µV | tt, sample 2 | extracted core |
+| offset_cal | ≤ 150 µV | −38.8 µV | ss_hot | extracted core |
+| offset_cal_mismatch (2 samples) | ≤ 150 µV | −44.2 µV | ss_cold, sample 2 | extracted core |
 | cal_cycles | ≤ 250 | 109 | ss_hot | extracted core |
-| cal_cycles_mismatch (2 samples) | ≤ 250 | 118 | tt, sample 1 | extracted core |
+| cal_cycles_mismatch (2 samples) | ≤ 250 | 127 | ff_hot, sample 2 | extracted core |
 | offset_pre (reported only) | none | −292.6 µV to +160.6 µV nominal | ff_hot, ss_cold | extracted core |
-| offset_cal_stretch (stretch) | ≤ 100 µV | 15.6 µV | ss_hot | extracted core |
-| trim_cover (30 samples) | ≥ 1.2 | 2.19 | ss_cold, sample 7 | extracted core |
+| offset_cal_stretch (stretch) | ≤ 100 µV | −38.8 µV | ss_hot | extracted core |
+| trim_cover (30 samples) | ≥ 1.2 | 3.87 | ff_hot, sample 15 | extracted core |
 | dc_gain | ≥ 80 dB | 90.8 dB | ss_hot | extracted core |
 | ugf | ≥ 30 MHz | 41.2 MHz | ss_hot | extracted core |
 | phase_margin | ≥ 60° | 64.6° | ff_hot | extracted core |
-| settling | ≤ 100 ns | 63.1 ns | ss_hot | extracted core |
+| settling | ≤ 100 ns | 63.6 ns | ss_hot | extracted core |
 | supply_power | ≤ 1.3 mW | 0.821 mW | tt | extracted core |
 | startup | ≤ 10 µs | 0.99 µs | ss_cold | extracted core |
-| drift (stretch) | ≤ 5 µV/°C | not measured, no testbench yet | | |
-| model_agreement | ≤ 2 codes | not built, pending | | |
-| logic_bench | 0 errors | not built, pending | | |
-| logic_reset | 0 unknown outputs | not built, pending | | |
-| logic_setup_slack, logic_hold_slack | ≥ 0 ns | not built, pending | | |
-| logic_route | 0 violations | not built, pending | | |
+| drift (stretch) | ≤ 5 µV/°C | 0.95 µV/°C | tt | extracted core |
+| model_agreement | ≤ 2 codes | 0 at every corner | | model against extracted core |
+| logic_bench | 0 errors | 0 of 16,409 cases | | model and RTL |
+| logic_reset | 0 unknown outputs | 0 | | RTL |
+| logic_setup_slack | ≥ 0 ns | 57.709 ns | slow cells | routed controller |
+| logic_hold_slack | ≥ 0 ns | 0.159 ns | fast cells | routed controller |
+| logic_route | 0 violations | 0 | | routed controller |
 | comparator_decision (the project's own row) | ≤ 20 ns | 2.59 ns | ss_hot | schematic |
 | cal_sample_positive (the project's own row) | at least one sample above +300 µV before trim | 0 at every corner, unmet and pending | every corner | extracted core |
-| cal_sample_negative (the project's own row) | at least one sample below −300 µV before trim | 0.5 (one of two) | ss_cold | extracted core |
-| core_reach_pos (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 7.80 mV | ss_cold | extracted core |
-| core_reach_neg (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 7.77 mV | ss_cold | extracted core |
+| cal_sample_negative (the project's own row) | at least one sample below −300 µV before trim | 1 (both samples) | every corner | extracted core |
+| model_lsb (the project's own row, tt) | 26.7 µV to 40 µV | 34.65 µV | tt | extracted core |
+| model_dnl_carries (the project's own row, tt) | ≤ 0.5 LSB | 0.030 LSB | tt | extracted core |
+| drift_mismatch (the project's own stretch row, 2 samples) | ≤ 5 µV/°C | 1.11 µV/°C | tt, sample 1 | extracted core |
+| core_reach_pos (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 8.27 mV | ss_hot | extracted core |
+| core_reach_neg (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 8.25 mV | ss_hot | extracted core |
 
-The core's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match of 111 devices and 26 ports, and 6,523 fF of extracted wiring. The planted faults are both caught: the Miller capacitor tied past the nulling resistor drops the phase margin to 37.0° at ff_hot, and the fold wire that misses bit 7 of each DAC fails LVS.
+The core's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match and 43,450 µm² of core. Every planted fault is caught:
 
-The run of `signoff/coifa.toml` ends SIGNOFF OPEN, with only the model, the logic and the row `cal_sample_positive` open, while `signoff/coifa_core.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
+| Fault | Caught by | Figure with the fault |
+|---|---|---|
+| Miller capacitor tied past the nulling resistor | phase_margin | 37.0° at ff_hot |
+| trim reference with 256 units instead of 512 | model_lsb | 69.1 µV at tt |
+| first decision halves the step | logic_bench | 3,885 failed cases |
+| fold wire that misses bit 7 of each DAC (`signoff/coifa_core.toml`) | LVS | mismatch |
+
+The run of `signoff/coifa.toml` ends SIGNOFF OPEN, with only the row `cal_sample_positive` open, while `signoff/coifa_core.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
 
 ## Layout of the core
 
@@ -103,16 +114,16 @@ The plot shows the output about vcm, the trim code and the comparator decisions 
 
 The `model` bench (`benches/model.py`, a command bench) runs these simulations at each corner on the same netlists as the other benches, calibrates the model with its parameters (`build/model/coifa_model_run`, built by `make model`), runs the transistor calibration deck at the same corner, and prints `code_error`. It also prints every parameter it took, the LSB of each DAC and the DNL at the binary carries. The input-referred LSB must lie between 26.7 µV, which gives the 6.8 mV reach with 255 codes, and 40 µV, with which 1.5 LSB and the comparator term fill the residual budget at ss_hot. The DNL at the carries must be at most 0.5 LSB. Both rows are held at tt alone, so that a planted fault that reruns them costs one corner.
 
-Runs of `signoff sim signoff/coifa.toml model --corner CORNER` on the extracted core gave:
+The sign-off run of `make test` at commit ec21e48 gave, on the extracted core:
 
-| Corner | Offset at code 0 | LSB | Carry DNL | Release gain | Model code | Transistor code |
-|---|---|---|---|---|---|---|
-| tt | +0.5 µV | 34.58 µV | 0.030 LSB | 406 | 0 | 0 |
-| ss_cold | +160.6 µV | 30.54 µV | 0.050 LSB | 415 | +6 | +6 |
-| ff_hot | −292.6 µV | 37.77 µV | 0.023 LSB | 412 | −8 | −8 |
-| tt, sample 1 and 2 | −419.5 µV, −1008.1 µV | 34.83 µV to 35.18 µV | 0.27 to 0.45 LSB | 394 to 399 | −12, −28 | −12, −28 |
+| Corner | Offset at code 0 | LSB | Carry DNL | Release gain | Comparator threshold | Model code | Transistor code |
+|---|---|---|---|---|---|---|---|
+| tt | +0.5 µV | 34.65 µV | 0.030 LSB | 406 | −0.1 mV | 0 | 0 |
+| ss_cold | +160.6 µV | 32.52 µV | 0.058 LSB | 415 | +0.1 mV | +6 | +6 |
+| ss_hot | +91.1 µV | 32.39 µV | 0.024 LSB | 328 | −0.1 mV | +4 | +4 |
+| ff_hot | −292.6 µV | 36.83 µV | 0.023 LSB | 412 | +0.1 mV | −8 | −8 |
 
-The mismatch samples read a larger carry DNL because the merged netlist gives each bit's parallel units one shared mismatch draw (see the design review, R3.7), so a bit's current error is that of one unit rather than the average of its units. No row holds the samples' DNL.
+Both mismatch samples at tt (`signoff sim signoff/coifa.toml model --corner tt --samples 2`, commit c974614, before the trim reference change of the design review's case R3.5 redrew the samples) also froze at the transistors' codes (−12 and −28). They read a carry DNL of 0.27 LSB and 0.45 LSB, because the merged netlist gives each bit's parallel units one shared mismatch draw (see the design review, R3.7), so a bit's current error is that of one unit rather than the average of its units. No row holds the samples' DNL.
 
 `make model-records` runs the records that are too long for CI. The controller's bench sweeps every pre-trim offset of the range in quarter-LSB steps at every gamma0, and `model/dac_linearity.py` gives the INL and DNL of every code of both DACs from the bit weights of the model bench at tt. Their results are in `doc/records/`.
 
@@ -141,7 +152,7 @@ Each command builds what it needs from source on a fresh machine.
 | `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
 | `make curves` | the datasheet's curves from `datasheet/coifa_curves.toml` (loop gain, step, PSRR and CMRR, noise estimate, offset before and after trim over 30 samples, drift), plotted into `doc/` (outside CI, about 7 minutes on 2 cores) |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 410 s on 8 cores with an empty HOME (clean clone of commit ce8e739, 2026-12-25), with 2,585 s of CPU time, which puts a 2-core machine at about 25 minutes (estimated, not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 648 s on 8 cores with an empty HOME (clean clone of commit ec21e48, 2026-12-25). Its CPU time was not measured in that run. From the CPU time of the previous whole run (2,585 s) and the benches added since (the model bench at four corners, about 900 s, its fault at tt, about 190 s, and the flow, about 170 s), it is estimated at about 3,900 s, which puts a 2-core machine at about 35 minutes (not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
 
 ## Tools
 
@@ -184,7 +195,7 @@ Each command builds what it needs from source on a fresh machine.
 | trimp0..7, trimn0..7 | digital input | DAC bits on the non-inverting and inverting folded nodes |
 | comp | digital output | comparator decision |
 
-The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 146 to 182 clocks over the four corners and both mismatch samples, at most 182 clocks (36.4 µs) at tt with sample 1, in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
+The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 155 to 191 clocks over the four corners and both mismatch samples, at most 191 clocks (38.2 µs) at ff_hot with sample 2, in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
 
 The datasheet, with the typical curves and the runs that made them, is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 

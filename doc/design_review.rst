@@ -87,7 +87,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - The four corners do not cross the specified ranges, so a block could fail at fast and hot with a low supply, or with the passives against the transistors.
      - minor
      - ``make crossings`` runs the shortest bench of each block (loop, step, startup, comparator and trim with two samples, and calibration at two crossings) at nine added corners from ``crossings/coifa_crossings.toml``: ff at 105 °C and 1.7 V, ss with res and cap low and ff with res and cap high, each at 1.7 V and 1.9 V and at −40 °C and 105 °C. It is not part of CI.
-     - ``make crossings`` on the schematic of the gain change (R3.1), 10 min 39 s. Every row met at every crossing. Least phase margin 65.6° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.8 MHz (ff, res and cap high, 105 °C, 1.7 V), longest settling 62.7 ns (same), longest start-up 0.94 µs, most power 0.879 mW, longest comparator decision 2.75 ns, least trim cover 4.29 with two samples. Trim with 30 samples at the two crossings of least reach gave a worst cover of 3.32 (ss, res and cap low, −40 °C, 1.9 V). The calibrations at ss, res and cap low, −40 °C, 1.7 V and at ff, 105 °C, 1.7 V froze every run without a range error, within 36.2 µV and 118 cycles. Rerun with ``make crossings`` on the extracted core (commit ce8e739), 11 min 35 s: every row met at every crossing except ``cal_sample_positive``, which fails at both calibrated crossings as at the four corners (R3.6), so the target ends with an error. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.9 MHz and longest settling 64.5 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), least trim cover 7.60 with two samples, and calibrated offsets within 23.6 µV and 109 cycles.
+     - ``make crossings`` on the schematic of the gain change (R3.1), 10 min 39 s. Every row met at every crossing. Least phase margin 65.6° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.8 MHz (ff, res and cap high, 105 °C, 1.7 V), longest settling 62.7 ns (same), longest start-up 0.94 µs, most power 0.879 mW, longest comparator decision 2.75 ns, least trim cover 4.29 with two samples. Trim with 30 samples at the two crossings of least reach gave a worst cover of 3.32 (ss, res and cap low, −40 °C, 1.9 V). The calibrations at ss, res and cap low, −40 °C, 1.7 V and at ff, 105 °C, 1.7 V froze every run without a range error, within 36.2 µV and 118 cycles. Rerun with ``make crossings`` on the extracted core (commit ce8e739), 11 min 35 s: every row met at every crossing except ``cal_sample_positive``, which fails at both calibrated crossings as at the four corners (R3.6), so the target ends with an error. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.9 MHz and longest settling 64.5 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), least trim cover 7.60 with two samples, and calibrated offsets within 23.6 µV and 109 cycles. Rerun after the trim reference change of R3.5 (commit 2ca117a), 11 min 41 s with 21 min 55 s of CPU: again every row met at every crossing except ``cal_sample_positive``. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 41.0 MHz and longest settling 65.1 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), most power 0.885 mW, longest start-up 0.94 µs, longest comparator decision 2.75 ns, least trim cover 5.72 with two samples (reach at least 8.26 mV), and calibrated offsets within 34.7 µV and 118 cycles.
    * - R3.5
      - The DAC unit current and the tail are copies of one bench current, while the pair's gm per ampere falls with temperature, so the LSB grew from 30.3 µV at −40 °C to 37.7 µV at 105 °C (tt). A part trimmed at 27 °C drifts by its code times that change, and over 30 mismatch samples at tt two samples drifted by 5.5 µV/°C and 5.6 µV/°C (codes −110 and +90), above the stretch row.
      - serious (stretch row)

@@ -45,5 +45,9 @@ if unity_hz > 0
     echo "pm_deg = $&pm_deg"
   end
 end
+
+* curve for the datasheet's plot
+set wr_singlescale
+wrdata loop.dat loop_db loop_phase
 .endc
 .end

@@ -296,7 +296,7 @@ def main():
     parameters.update({f"weight_n{k}": weights_n[k] for k in range(BITS)})
     parameters.update({"dc_gain": dc_gain, "ugf_hz": ugf, "comp_offset_v": comp_offset,
                        "release_offset_v": release_offset})
-    model_code, model_cycles, model_done, model_error = run_model(parameters)
+    model_code, model_cycles, model_done, _ = run_model(parameters)
 
     # transistors
     calibration = simulate("calibration", adapted_deck(os.path.join(ROOT, "benches", "calibration.sp"),

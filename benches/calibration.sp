@@ -5,8 +5,9 @@ coifa calibration with the verilated controller
 * supply ramp
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
-* follower at 0.45 v
-vin in_src 0 0.45
+* follower at 0.45 v, then at both ends of the input range with the frozen code
+* the steps come after the longest calibration that the cycle limit allows
+vin in_src 0 pwl(0 0.45 67u 0.45 67.1u 0.2 70u 0.2 70.1u 0.7)
 rin in_src inp 100
 rfb out inn 100
 
@@ -50,7 +51,8 @@ xbuf_trimn7 c_trimn7 0 0 vdd vdd trimn7 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(out) v(inp) v(vcm) v(vdd) v(rst_n) v(comp) v(cal) v(strobe) v(c_cal) v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-tran 1n 67u 0 1n
+* a 5 ns step limit gave the figures of a 1 ns limit to five digits at ss_hot, in 40% of the time
+tran 1n 73u 0 5n
 
 let offset = v(out) - v(inp)
 
@@ -91,6 +93,14 @@ let offset_uv = post * 1e6
 echo "code = $&code"
 echo "range_err = $&range_err"
 echo "offset_uv = $&offset_uv"
+
+* same code at 0.2 v and 0.7 v, each read after 1.4 us of settling
+meas tran low avg offset from=68.5u to=70u
+meas tran high avg offset from=71.5u to=73u
+let offset_low_uv = low * 1e6
+let offset_high_uv = high * 1e6
+echo "offset_low_uv = $&offset_low_uv"
+echo "offset_high_uv = $&offset_high_uv"
 
 set wr_singlescale
 set wr_vecnames

@@ -99,6 +99,14 @@ echo "ncas_vds = $&ncas_vds"
 echo "tail_vsd = $&tail_vsd"
 echo "pair_vsd = $&pair_vsd"
 
+* saturation margins of the mirror-side sink and pair device
+let sink_vdsat = @m.xdut.xcore.xstage1.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_vdsat = @m.xdut.xcore.xstage1.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let sink_margin = foldn_v - sink_vdsat
+let pair_margin = pair_vsd - abs(pair_vdsat)
+echo "sink_margin = $&sink_margin"
+echo "pair_margin = $&pair_margin"
+
 * stage gains at 10 hz
 ac lin 1 10 10
 let a1 = mag(v(xdut.v1) / (v(xdut.gp) - v(xdut.gn)))

@@ -8,6 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import write_gds  # noqa: E402
 from devices import Canvas, box, label, new_layout, rect, snap, stack, wire  # noqa: E402
 import trimdac  # noqa: E402
 from stage1 import (BUS_W, ENTRY_Y, LINE_W, RAIL_W, RISER_W, VDD_EDGE, VSS_EDGE,  # noqa: E402
@@ -96,10 +97,7 @@ def draw_core(cell):
 def main(path="build/layout/coifa_core.gds"):
     ly, top = new_layout("coifa_core")
     info = draw_core(top)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    ly.write(path)
-    b = top.dbbox()
-    print(f"{path}: {b.width():.2f} x {b.height():.2f} um, {b.width() * b.height():.0f} um2")
+    write_gds(ly, top, path)
     print(f"  array {info['array']}, stage 1 from y = {info['stage_y']:.2f}")
     for name, (metal, pb) in sorted(info["ports"].items()):
         print(f"  {name:8s} {metal} {pb}")

@@ -11,6 +11,7 @@ section Drawing SKY130 with klayout.db, or a little more, on the 5 nm grid.
     label(c, "met3", *centre(m["g"]), "vbpc")
 """
 import math
+import os
 import klayout.db as db
 
 GDS = {
@@ -326,3 +327,24 @@ def cap_mim(c, x, y, w, h, bottom_enc=0.2):
     cut_array(c, "via3", top4, 0.065)
     top = c.rect("met4", top4)
     return {"top": top, "bottom": bot}
+
+
+def finger(sizes, name):
+    """Per-finger width, length, finger count and lvt flag of a device in a size table of
+    type, total width, length and fingers."""
+    kind, w, l, nf = sizes[name]
+    return round(w / nf, 3), l, nf, kind.endswith("_lvt")
+
+
+def matched(sizes, a, b):
+    if sizes[a] != sizes[b]:
+        raise ValueError(f"{a} and {b} are drawn as a matched pair and must have one size")
+    return finger(sizes, a)
+
+
+def write_gds(ly, top, path):
+    """Writes the layout and prints the top cell's size."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    ly.write(path)
+    b = top.dbbox()
+    print(f"{path}: {b.width():.2f} x {b.height():.2f} um, {b.width() * b.height():.0f} um2")

@@ -5,8 +5,11 @@ its own ports labelled (python3 layout/stage1.py [out.gds]).
 """
 import os
 import sys
+from functools import partial
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices  # noqa: E402
+from devices import write_gds  # noqa: E402
 from devices import (Canvas, box, cap_mim, cut_array, grow, label, mos, new_layout, pad,  # noqa: E402
                      rect, res_high_po, stack, tap, wire, BAR_H, DIFF_CT_GATE, DIFF_ENC_CT,
                      GATE_GAP, IMPLANT, NWELL_NTAP, NWELL_PDIFF, POLY_EXT, RPM_W, SD, TAP_H)
@@ -16,8 +19,8 @@ SIZES = {
     "xtail": ("pfet_01v8", 100.0, 1.0, 4),
     "xinp": ("pfet_01v8_lvt", 300.0, 1.0, 12),
     "xinn": ("pfet_01v8_lvt", 300.0, 1.0, 12),
-    "xsinkp": ("nfet_01v8", 75.0, 4.0, 4),
-    "xsinkn": ("nfet_01v8", 75.0, 4.0, 4),
+    "xsinkp": ("nfet_01v8", 300.0, 4.0, 12),
+    "xsinkn": ("nfet_01v8", 300.0, 4.0, 12),
     "xcasp": ("nfet_01v8", 80.0, 1.0, 8),
     "xcasn": ("nfet_01v8", 80.0, 1.0, 8),
     "xpcasp": ("pfet_01v8_lvt", 120.0, 1.0, 12),
@@ -48,16 +51,8 @@ CAS_GAP = 2.0         # sinks to the nmos cascodes
 ENTRY_Y = 0.4         # fold and vbpc entries above the stage's bottom
 
 
-def finger(name):
-    """Per-finger width, length, finger count and lvt flag of a device in SIZES."""
-    kind, w, l, nf = SIZES[name]
-    return round(w / nf, 3), l, nf, kind.endswith("_lvt")
-
-
-def matched(a, b):
-    if SIZES[a] != SIZES[b]:
-        raise ValueError(f"{a} and {b} are drawn as a matched pair and must have one size")
-    return finger(a)
+finger = partial(devices.finger, SIZES)
+matched = partial(devices.matched, SIZES)
 
 
 def finger_row(c, x, y, kind, w, l, gates, lvt=False, bottom=()):
@@ -383,10 +378,7 @@ def main(path="build/gds/coifa_stage1.gds"):
     info = draw_stage1(top, half, 0.0, half)
     for name, (metal, b) in info["ports"].items():
         label(Canvas(top), metal, *port_point(name, b, half), name)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    ly.write(path)
-    bb = top.dbbox()
-    print(f"{path}: {bb.width():.2f} x {bb.height():.2f} um")
+    write_gds(ly, top, path)
 
 
 if __name__ == "__main__":

@@ -1,18 +1,19 @@
 .subckt coifa_bias ibias vbp vbpc vbnc vbt vdd vss
 
-* bench current into the nmos reference
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* bench current into the nmos reference, at the density of the folding sinks
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * pmos reference, one fifth of the tail density
-xmirp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmirp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* nmos cascode gate, a weak diode that leaves the sinks about 0.25 V
+* nmos cascode gate, a weak diode that leaves the sinks about 0.2 V
+* w = 1.6 (was 1) lowers the folded nodes by 80 mV for the pair's headroom at a 0.2 V input
 xcopc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdioc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdioc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1.7 ad=0.46 as=0.46 pd=3.8 ps=3.8
 
 * pmos cascode gate from a fifth-current replica of the load stack
-* the gap of 0.18 V between the replica load and cascode gates tracks the lvt cascode, whose threshold bounds the mirror-side headroom
+* the gap of about 0.24 V between the replica load and cascode gates tracks the lvt cascode, whose threshold bounds the mirror-side headroom
 xdegc1 vdd rc1 vdd sky130_fd_pr__res_high_po w=2 l=36
 xdegc2 rc1 rc2 vdd sky130_fd_pr__res_high_po w=2 l=36
 xdegc3 rc2 rc3 vdd sky130_fd_pr__res_high_po w=2 l=36
@@ -26,18 +27,13 @@ xcasc vbpl vbpc rc6 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=
 xgap1 vbpl rg1 vdd sky130_fd_pr__res_high_po w=2 l=36
 xgap2 rg1 rg2 vdd sky130_fd_pr__res_high_po w=2 l=36
 xgap3 rg2 vbpc vdd sky130_fd_pr__res_high_po w=2 l=72
-xmirpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmirpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * trim reference, 512 dac units fed by a copy of the bench current
 * the reference holds half of the 1022 units on vbt, so the line settles within 10 us of power-up
 * the copy is lvt, so its current falls with temperature as the pair's gm does and the lsb stays near 34.6 uV
-* l = 3 gives that slope. Changing this device's model redrew every later mismatch sample
-xmirt vbt ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.36 l=3 ad=0.68 as=0.68 pd=5.3 ps=5.3
+* l = 1 gives that slope from the reference's lower gate voltage (l = 3 did at a quarter of its width)
+* changing this device's model redrew every later mismatch sample
+xmirt vbt ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=1 ad=0.75 as=0.75 pd=5.8 ps=5.8
 xunit vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 mult=512 m=512 ad=0.23 as=0.23 pd=2.18 ps=2.18
-
-* wire loads
-cvbp vbp vss 5f
-cvbpc vbpc vss 5f
-cvbnc vbnc vss 5f
-cvbt vbt vss 5f
 .ends coifa_bias

@@ -9,8 +9,10 @@ xinp foldp gp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=12 ad=87 as=87 
 xinn foldn gn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=12 ad=87 as=87 pd=307 ps=307
 
 * folding sinks, 75 uA each, long for the offset
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=4 nf=4 ad=21.8 as=21.8 pd=77.3 ps=77.3
-xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=4 nf=4 ad=21.8 as=21.8 pd=77.3 ps=77.3
+* w = 300 (was 75) cuts the saturation voltage, so the folded nodes can sit 80 mV lower and leave
+* the pair 0.12 V past saturation at a 0.2 V input (ff_hot) while the sinks keep 0.10 V
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=307 ps=307
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=307 ps=307
 
 * nmos cascodes, l = 1 for the first-stage gain
 * w = 80 (was 40) lifts the folded nodes about 30 mV, so the sinks sit further into saturation

@@ -2,10 +2,12 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/coifa.toml
-CONFIGS := signoff/coifa_core.toml signoff/coifa.toml
+BLOCKS  := core stage2 switches comparator bias
+CONFIGS := $(foreach block,$(BLOCKS),signoff/coifa_$(block).toml) signoff/coifa.toml
 LAYOUT  := build/layout/coifa_core.gds
-EXTRACTED := build/extracted/coifa_core.spice
-MERGED  := build/extracted/coifa_core_merged.spice
+LAYOUTS := $(foreach block,$(BLOCKS),build/layout/coifa_$(block).gds)
+# blocks with many parallel units, simulated from magic's netlist with those units merged
+MERGED  := build/extracted/coifa_core_merged.spice build/extracted/coifa_bias_merged.spice
 RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
@@ -23,24 +25,29 @@ rtl:
 model:
 	$(MAKE) -C model
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/coifa_core.py layout/stage1.py layout/trimdac.py layout/devices.py
-	$(KLAYOUT_PYTHON) layout/coifa_core.py $@
+build/layout/coifa_%.gds: layout/coifa_%.py layout/devices.py
+	$(KLAYOUT_PYTHON) $< $@
+
+build/layout/coifa_core.gds build/layout/coifa_bias.gds: layout/stage1.py layout/trimdac.py
+build/layout/coifa_comparator.gds: layout/stage1.py
 
 # magic's netlist with the parallel units and fingers merged, which the sign-off simulates
 extract: $(MERGED)
 
-$(MERGED): $(LAYOUT) spice/coifa_core.spice spice/coifa_stage1.spice spice/coifa_trimdac.spice layout/merge_parallel.py
-	rm -f $(EXTRACTED) $@
-	$(SIGNOFF) extract signoff/coifa_core.toml coifa_core -D core_netlist=
-	$(PYTHON) layout/merge_parallel.py $(EXTRACTED) $@
+build/extracted/coifa_%_merged.spice: build/layout/coifa_%.gds spice/coifa_%.spice layout/merge_parallel.py
+	rm -f build/extracted/coifa_$*.spice $@
+	$(SIGNOFF) extract signoff/coifa_$*.toml coifa_$* -D $*_netlist=
+	$(PYTHON) layout/merge_parallel.py build/extracted/coifa_$*.spice $@
+
+build/extracted/coifa_core_merged.spice: spice/coifa_stage1.spice spice/coifa_trimdac.spice
 
 check:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # calibration at the typical corner: the nominal circuit and mismatch samples 1 and 2
-calibrate: cosim extract
+calibrate: cosim layout extract
 	@status=0; $(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 2 -j 3 || status=1; \
 	for run in tt tt_sample_1 tt_sample_2; do \
 	  n=$$(grep -cE $(FIGURES) $(RUNS)/$$run/run.log); \
@@ -62,11 +69,12 @@ plot: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_calibration.py $(RUNS)/tt_sample_2/calibration.dat doc/calibration_tt.png \
 	  --title 'Calibration at tt, mismatch sample 2'
 
-layout-plot: $(LAYOUT)
+layout-plot: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT) doc/coifa_core_layout.png --width 600
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(filter-out $(LAYOUT),$(LAYOUTS)) doc/coifa_blocks_layout.png --width 900
 
 # the whole sign-off, every configuration even after a failure; signoff/pending lists what is still open
-test: cosim rtl model check extract
+test: cosim rtl model check layout extract
 	@echo "pending items:"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
@@ -78,7 +86,7 @@ CROSSING_BENCHES := loop step startup comparator trim
 CROSSING_CALIBRATION := ss_low_cold_1v7,ff_hot_1v7
 CROSSING_RUNS := build/crossings
 
-crossings: cosim extract
+crossings: cosim layout extract
 	@mkdir -p $(CROSSING_RUNS); status=0; \
 	for bench in $(CROSSING_BENCHES) calibration; do \
 	  corners=$(CROSSING_CORNERS); samples=0; \
@@ -121,7 +129,7 @@ CURVES := datasheet/coifa_curves.toml
 CURVE_RUNS := build/curves
 PLOT_CURVES := $(VENV)/bin/python scripts/plot_curves.py
 
-curves: $(VENV)/bin/python extract
+curves: $(VENV)/bin/python layout extract
 	@mkdir -p $(CURVE_RUNS)
 	$(SIGNOFF) sim $(CURVES) loop --corner ff_hot,ss_hot,ss_cold -j 2 --out $(CURVE_RUNS)/loop
 	$(SIGNOFF) sim $(CURVES) step --corner tt,ss_hot,ff_hot -j 2 --out $(CURVE_RUNS)/step

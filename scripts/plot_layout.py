@@ -22,27 +22,49 @@ LAYERS = (
 )
 
 
+def side_by_side(layout, paths, gap):
+    """The top cells of the files, bottoms aligned, left to right, under one new top cell."""
+    top = layout.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        cell = source.top_cell()
+        if cell is None or cell.dbbox().empty():
+            sys.exit(f"{path}: no drawn top cell")
+        copy = layout.create_cell(cell.name)
+        copy.copy_tree(cell)
+        box = copy.dbbox()
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + gap
+    return top
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+", help="one cell, or several drawn side by side in this order")
     parser.add_argument("png")
     parser.add_argument("--cell", default=None)
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--gap", type=float, default=10.0, help="um between cells drawn side by side")
     arguments = parser.parse_args()
 
     layout = db.Layout()
-    layout.read(arguments.gds)
-    top = layout.cell(arguments.cell) if arguments.cell else layout.top_cell()
-    if top is None:
-        sys.exit(f"{arguments.gds}: no cell {arguments.cell or '(top)'}")
+    if len(arguments.gds) == 1:
+        layout.read(arguments.gds[0])
+        top = layout.cell(arguments.cell) if arguments.cell else layout.top_cell()
+        if top is None:
+            sys.exit(f"{arguments.gds[0]}: no cell {arguments.cell or '(top)'}")
+    else:
+        top = side_by_side(layout, arguments.gds, arguments.gap)
     box = top.dbbox()
     if box.empty():
-        sys.exit(f"{arguments.gds}: cell {top.name} is empty")
+        sys.exit(f"{' '.join(arguments.gds)}: cell {top.name} is empty")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    index = view.load_layout(arguments.gds, True)
+    index = view.show_layout(layout, True)
     view.active_cellview().cell = top
     for (layer, datatype), name, colour in LAYERS:
         properties = lay.LayerPropertiesNode()

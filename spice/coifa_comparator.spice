@@ -58,17 +58,4 @@ xq setb qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
 xqb resetb q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 xout qb vss vss vdd vdd comp sky130_fd_sc_hd__inv_2
 
-* wire loads
-cbias bias vss 2f
-ccommon common vss 5f
-cdp dp vss 4f
-cdn dn vss 4f
-ctail tail vss 2f
-cxa xa vss 2f
-cxb xb vss 2f
-clatcha latcha vss 2f
-clatchb latchb vss 2f
-cstrobeb strobeb vss 3f
-cq q vss 1f
-cqb qb vss 1f
 .ends coifa_comparator

@@ -26,13 +26,4 @@ xhpn gn shuntb vcm vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 p
 xfn gn holdon out vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 xfp gn holdb out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
-* wire loads
-cgp gp vss 8f
-cgn gn vss 10f
-ccalb calb vss 3f
-ccald cald vss 3f
-choldon holdon vss 2f
-choldb holdb vss 2f
-cshunt shunt vss 2f
-cshuntb shuntb vss 2f
 .ends coifa_switches

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10, and the review of the first release and of the second release plan added R4.1 to R4.8 (R4.3 belongs to the retained code, which is not built yet).
 
-Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. Other figures name the command that produced it, run from the project root after ``make cosim`` and ``make extract``.
+Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. The rows R4.1 to R4.8 take their figures from the clean-clone run of commit b019085 (``make test``), in which every analog block is drawn and every bench simulates the extracted netlists. Other figures name the command that produced it, run from the project root after ``make cosim``, ``make layout`` and ``make extract``.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
    * - DR8
      - About 20 calibration transients may not fit the CI time.
      - minor
-     - One DAC cascode a bit, a 1 ns time step limit and a transient that ends after the frozen code's offset is measured.
+     - One DAC cascode a bit, a 1 ns time step limit (5 ns since R4.5) and a transient that ends after the frozen code's offset is measured.
      - One calibration run on the extracted core takes 195 s at ss_hot on one thread, and the whole CI took 410 s on 8 cores (clean clone of commit ce8e739, 2026-12-25), and 648 s with the model bench, the flow, the drift bench and the planted faults added (commit ec21e48). See R3.7.
    * - R2.1
      - The mismatch rows ask for two samples without choosing their signs. If both share a sign, a fault on the other DAC or in the recovery from the other rail passes every row.
@@ -87,7 +87,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - The four corners do not cross the specified ranges, so a block could fail at fast and hot with a low supply, or with the passives against the transistors.
      - minor
      - ``make crossings`` runs the shortest bench of each block (loop, step, startup, comparator and trim with two samples, and calibration at two crossings) at nine added corners from ``crossings/coifa_crossings.toml``: ff at 105 °C and 1.7 V, ss with res and cap low and ff with res and cap high, each at 1.7 V and 1.9 V and at −40 °C and 105 °C. It is not part of CI.
-     - ``make crossings`` on the schematic of the gain change (R3.1), 10 min 39 s. Every row met at every crossing. Least phase margin 65.6° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.8 MHz (ff, res and cap high, 105 °C, 1.7 V), longest settling 62.7 ns (same), longest start-up 0.94 µs, most power 0.879 mW, longest comparator decision 2.75 ns, least trim cover 4.29 with two samples. Trim with 30 samples at the two crossings of least reach gave a worst cover of 3.32 (ss, res and cap low, −40 °C, 1.9 V). The calibrations at ss, res and cap low, −40 °C, 1.7 V and at ff, 105 °C, 1.7 V froze every run without a range error, within 36.2 µV and 118 cycles. Rerun with ``make crossings`` on the extracted core (commit ce8e739), 11 min 35 s: every row met at every crossing except ``cal_sample_positive``, which fails at both calibrated crossings as at the four corners (R3.6), so the target ends with an error. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.9 MHz and longest settling 64.5 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), least trim cover 7.60 with two samples, and calibrated offsets within 23.6 µV and 109 cycles. Rerun after the trim reference change of R3.5 (commit 2ca117a), 11 min 41 s with 21 min 55 s of CPU: again every row met at every crossing except ``cal_sample_positive``. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 41.0 MHz and longest settling 65.1 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), most power 0.885 mW, longest start-up 0.94 µs, longest comparator decision 2.75 ns, least trim cover 5.72 with two samples (reach at least 8.26 mV), and calibrated offsets within 34.7 µV and 118 cycles.
+     - ``make crossings`` on the schematic of the gain change (R3.1), 10 min 39 s. Every row met at every crossing. Least phase margin 65.6° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.8 MHz (ff, res and cap high, 105 °C, 1.7 V), longest settling 62.7 ns (same), longest start-up 0.94 µs, most power 0.879 mW, longest comparator decision 2.75 ns, least trim cover 4.29 with two samples. Trim with 30 samples at the two crossings of least reach gave a worst cover of 3.32 (ss, res and cap low, −40 °C, 1.9 V). The calibrations at ss, res and cap low, −40 °C, 1.7 V and at ff, 105 °C, 1.7 V froze every run without a range error, within 36.2 µV and 118 cycles. Rerun with ``make crossings`` on the extracted core (commit ce8e739), 11 min 35 s: every row met at every crossing except ``cal_sample_positive``, which fails at both calibrated crossings as at the four corners (R3.6), so the target ends with an error. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 40.9 MHz and longest settling 64.5 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), least trim cover 7.60 with two samples, and calibrated offsets within 23.6 µV and 109 cycles. Rerun after the trim reference change of R3.5 (commit 2ca117a), 11 min 41 s with 21 min 55 s of CPU: again every row met at every crossing except ``cal_sample_positive``. Least phase margin 64.3° (ss, res and cap low, 105 °C, 1.7 V), least UGF 41.0 MHz and longest settling 65.1 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 89.9 dB (ff_hot at 1.7 V), most power 0.885 mW, longest start-up 0.94 µs, longest comparator decision 2.75 ns, least trim cover 5.72 with two samples (reach at least 8.26 mV), and calibrated offsets within 34.7 µV and 118 cycles. Rerun after the first-stage resize of R4.6 with every block drawn (commit b019085), 12 min 29 s beside other runs: every row met at every crossing except the two sign rows, which the crossings judge on two samples only. ``cal_sample_positive`` fails at both calibrated crossings and ``cal_sample_negative`` at ss, res and cap low, −40 °C, 1.7 V, where samples 1 and 2 read +231 µV and −272 µV before trim, so the target ends with an error. Least phase margin 63.5° (ff, res and cap low, 105 °C, 1.7 V), least UGF 33.7 MHz and longest settling 80.8 ns (ff, res and cap high, 105 °C, 1.7 V), least gain 90.0 dB (ff_hot at 1.7 V), most power 0.868 mW, longest start-up 1.01 µs, longest comparator decision 3.81 ns (ss, res and cap low, −40 °C, 1.7 V), least trim cover 12.7 with two samples, calibrated offsets within 46.2 µV and 109 cycles, and offsets with the frozen code within 69.0 µV at 0.2 V and 45.5 µV at 0.7 V.
    * - R3.5
      - The DAC unit current and the tail are copies of one bench current, while the pair's gm per ampere falls with temperature, so the LSB grew from 30.3 µV at −40 °C to 37.7 µV at 105 °C (tt). A part trimmed at 27 °C drifts by its code times that change, and over 30 mismatch samples at tt two samples drifted by 5.5 µV/°C and 5.6 µV/°C (codes −110 and +90), above the stretch row.
      - serious (stretch row)
@@ -130,7 +130,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
        ff_hot  −1300.2 µV −1657.3 µV
        ======= ========== ==========
 
-       No calibration of the sign-off therefore exercises the DAC of positive codes, and the row ``cal_sample_positive`` fails at every corner. It stands in the pending list with this reason, because only a larger sample count in the locked mismatch rows can restore a sample of each sign. The row ``cal_sample_negative`` holds at every corner.
+       No calibration of the sign-off therefore exercises the DAC of positive codes, and the row ``cal_sample_positive`` fails at every corner. It stood in the pending list with this reason, because only a larger sample count in the locked mismatch rows can restore a sample of each sign. The row ``cal_sample_negative`` holds at every corner. Resolved by R4.1: with nine samples both rows hold at every corner.
    * - R3.7
      - The extracted core has about six times the devices of the schematic core, and a calibration transient grows with them.
      - serious
@@ -151,3 +151,61 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - serious
      - ``benches/rtl.sh`` runs ``make -C rtl bench`` (Verilator) and ``make -C rtl reset`` (Icarus) and prints both figures. It fails when either part prints no figure. ``flow/run.sh`` is the ``flow`` bench.
      - ``signoff sim signoff/coifa.toml rtl --corner tt``: failures 0, unknown outputs 0. The run of commit ec21e48: setup slack 57.709 ns, hold slack 0.159 ns, 0 violations, and the planted ``first_decision_halves_step`` caught with 3,885 failed cases.
+
+   * - R4.1
+     - Samples 1 and 2 read −1149 µV and −1385 µV before trim at tt and are negative at every corner on the extracted core, so no signed-off calibration froze at a positive code.
+     - serious
+     - The locked mismatch rows ask for nine samples, and the sign rows ``cal_sample_positive`` and ``cal_sample_negative`` read the same nine calibrations. Each newly drawn block redrew the samples, so their signs were read with ``signoff sim signoff/coifa.toml trim --corner tt,ss_cold,ss_hot,ff_hot --samples 9`` after each block's LVS match (table below, samples 1 to 9). Merging the fingers of stage 2, the switches and the comparator as well, which was tried for simulation time, drew the samples once more and left ss_cold with no sample below −300 µV (``calibration --samples 9`` at tt, ss_cold and ff_hot). Those three blocks need no merge for time (R4.5), so they are simulated from Magic's netlist as extracted.
+     - ``make test``: offset_cal_mismatch −46.2 µV to +26.6 µV (worst ss_hot, sample 2), cal_cycles_mismatch 82 to 118 cycles, cal_sample_positive at least one sample of nine at every corner (ff_hot: sample 5 at +393.7 µV), cal_sample_negative at least two of nine. The calibration testbench's pre-trim offsets of the nine samples:
+
+       ======= ====== ====== ====== ====== ====== ====== ====== ====== ======
+       corner  1      2      3      4      5      6      7      8      9
+       ======= ====== ====== ====== ====== ====== ====== ====== ====== ======
+       tt      −4     −452   +354   −267   +693   −1138  −193   −889   −440
+       ss_cold +84    −231   +655   −54    +848   −929   +6     −752   −125
+       ss_hot  +80    −411   +330   −167   +751   −937   −110   −788   −286
+       ff_hot  −167   −783   −72    −549   +394   −1436  −530   −1138  −857
+       ======= ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+       Values in µV. The trim bench's reading in calibration hold agrees within 1 µV. At the intermediate steps the draws were: with the resized first stage (core redrawn, other blocks as schematics) and with the comparator drawn, tt −920, +1580, −68, +225, +351, +725, −740, −63, −602; with stage 2 drawn, within 2 µV of that; with the switches drawn, tt −1058, +1956, −374, −769, −1051, −62, +666, +2241, −259; with the bias drawn, the final draws above after the bias's finger fix (see the bias finger note). Every set held a sample beyond +300 µV and one beyond −300 µV at every corner, except the merged small blocks named in the fix.
+   * - R4.2
+     - With the code of a 0.45 V calibration frozen, the follower at 0.2 V read −182.5 µV at ff_hot (nominal, extracted core), a shift of −185 µV, because the folded nodes left the pair 0.05 V of saturation.
+     - serious
+     - The calibration testbench steps its input source to 0.2 V at 67 µs and to 0.7 V at 70 µs, after the longest calibration that the cycle limit allows, and prints ``offset_low_uv`` and ``offset_high_uv``. The rows ``offset_cal_low`` and ``offset_cal_high`` (nominal) and ``offset_cal_low_mismatch`` and ``offset_cal_high_mismatch`` (nine samples) hold both at 150 µV at every corner. The transient grew from 67 µs to 73 µs (9%). The first stage was repaired first (R4.6).
+     - ``make test``: offset_cal_low from −19.9 µV to +6.2 µV, offset_cal_high from −34.0 µV to +14.3 µV, offset_cal_low_mismatch from −79.6 µV (ff_hot, sample 9) to +44.7 µV, offset_cal_high_mismatch from −47.2 µV to +30.7 µV. The shifts from 0.45 V are in R4.7.
+   * - R4.4
+     - Once stage 2 and the bias are drawn, a patch to their schematics alone changes only LVS, and the circuit faults stop being caught by their rows.
+     - serious
+     - ``miller_cap_past_nulling_resistor`` patches ``spice/coifa_stage2.spice`` and the Miller plate's net in ``layout/coifa_stage2.py`` (build ``make layout``), and ``trim_reference_half_units`` patches ``spice/coifa_bias.spice`` and the unit count of ``layout/coifa_bias.py`` (build ``make extract``, which redraws the bias and merges its netlist). A copy of the stage-2 layout with the capacitor on v1 passed DRC, matched the patched schematic and failed LVS against the clean one.
+     - ``make test``: both caught, phase_margin 36.6° at ff_hot with the Miller fault, model_lsb 71.1 µV at tt with the reference fault.
+   * - R4.5
+     - 28 added calibrations, a longer calibration transient and four more drawn blocks could push CI past 30 minutes on 8 cores.
+     - serious
+     - The calibration transient's time step limit went from 1 ns to 5 ns, which gave the same figures to five digits at ss_hot. Only the core and the bias, with their hundreds of parallel units, are simulated from merged netlists.
+     - One calibration at ss_hot on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), with every block drawn, before the last Miller and bias-finger changes and with nothing else running: 187 s with a 1 ns limit and the three small blocks merged, 76 s with a 5 ns limit and merged, and 113 s with a 5 ns limit and the small blocks as Magic extracts them. On the final design the same command took 164 s while seven other simulations ran on the machine. In ``make test`` the 40 calibrations took 90 s to 160 s each (119 s on average) with eight in parallel, and the whole CI took 1,137 s on 8 cores with 6,815 s of CPU time, against 598 s in the review's run of the first release.
+   * - R4.6
+     - Lowering the folded nodes alone costs first-stage gain, because the sinks were only about 0.1 V past saturation.
+     - serious
+     - The sinks and their bias copies are four times wider at the same length (300 µm and 40 µm at 4 µm), the weak diode on vbnc is 1.6 µm wide (was 1 µm), which lowers the folded nodes by 80 mV, and the Miller capacitor is 27 µm square (was 26 µm) for the phase margin that the sinks' drain capacitance took. The trim reference copy was resized to 2.6/1 µm for its temperature slope, since the reference diode's gate voltage fell. Three attempts, all recorded in the note on the offset near ground.
+     - ``signoff sim crossings/coifa_crossings.toml stage1 --schematic --at input=0.2,0.45`` at the four corners: sinks at least 0.100 V past saturation (ss_cold), the pair 0.123 V past saturation at 0.2 V at ff_hot, A1 at least 62.6 dB. R3.1 shifts at tt with the code frozen: +52.3 µV and −43.8 µV at 1.7 V and 1.9 V, +44.5 µV and −68.8 µV at −40 °C and 105 °C (were +55.2, −45.5, +44.2 and −73.8 µV). ``make test``: phase margin 63.8° at ff_hot on the drawn blocks (budget 62°), UGF 34.4 MHz at ss_hot. ``make crossings`` afterwards is in R3.4.
+   * - R4.7
+     - A row with samples judges only the samples, the nominal circuit was the worst known case near ground, and a 60 µV shift budget added to the 90 µV worst residual reaches 150 µV.
+     - serious
+     - Rows for the nominal run and for the nine samples, and a budget of 40 µV for the shift from 0.45 V to either end.
+     - ``make test``, shift of the calibrated offset from 0.45 V, nominal and worst of the nine samples:
+
+       ======= ============= ============= ================== ==================
+       corner  to 0.2 V      to 0.7 V      to 0.2 V, samples  to 0.7 V, samples
+       ======= ============= ============= ================== ==================
+       tt      +4.8 µV       −3.0 µV       +17.4 µV           −16.6 µV
+       ss_cold +5.1 µV       −2.6 µV       +21.2 µV           −21.0 µV
+       ss_hot  +12.8 µV      −5.8 µV       +23.0 µV           −17.1 µV
+       ff_hot  −36.0 µV      −1.8 µV       −58.1 µV           −12.2 µV
+       ======= ============= ============= ================== ==================
+
+       The budget is met by the nominal circuit at every corner and by every sample at tt, ss_cold and ss_hot. At ff_hot six of the nine samples shift by more than 40 µV towards 0.2 V (worst sample 3), because each carries its own imbalance between the mirror node and v1, which the fall of A1 near ground turns into offset. This miss is listed in the pending list. The rows hold, with the worst offset at 0.2 V at −79.6 µV.
+   * - R4.8
+     - The project said that the merged netlist's mismatch DNL of 0.27 LSB and 0.45 LSB on two samples was pessimistic.
+     - minor
+     - The kit's mismatch terms divide by the square root of l·w·mult, so a merged bit with ``mult`` equal to its unit count carries the mismatch of that many units, and the figures are true draws. The README says so. The DNL over 30 samples belongs to the model records of the retained-code work.
+     - The README's model section.

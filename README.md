@@ -23,80 +23,107 @@ COIFA is a precision operational amplifier for SKY130 at 1.7 V to 1.9 V and −4
                            └───────────────────────────────────────────────────┘
 ```
 
-`coifa_core` holds `coifa_stage1` and both DACs. It is drawn by a script, and every row that uses it simulates its extracted netlist.
+`coifa_core` holds `coifa_stage1` and both DACs. Every block is drawn by a script, and every row simulates the extracted netlists.
 
 ## Results
 
-Every row of the specification with its limit and the worst figure over its corners. The core (`coifa_stage1` and both DACs) is drawn, and every bench that uses it simulates its extracted netlist with Magic's capacitance. The other blocks are simulated from their schematics with estimated wire loads. Signoff's table of values (`build/signoff/coifa/spec/values.csv`) labels these mixed runs `schematic`, while the netlist of each run (`cells.spice` in its run folder) holds `coifa_core` as the merged extracted netlist, and the core's own configuration labels its rows `layout`. The run is `make test` on a clean clone of commit ec21e48 on 2026-12-25, which ends in `signoff run signoff/coifa_core.toml` and `signoff run signoff/coifa.toml`.
+Every row of the specification with its limit and the worst figure over its corners. Every analog block is drawn, and every bench simulates the extracted netlists with Magic's capacitance: the core and the bias as merged netlists (`make extract`), and stage 2, the switches and the comparator as Magic extracts them. Only the top `spice/coifa.spice`, which wires the blocks together with its estimated wire loads, stays a schematic. Signoff's table of values (`build/signoff/coifa/spec/values.csv`) labels the runs of `signoff/coifa.toml` `schematic`, because that configuration judges a top that is not drawn, while the netlist of each run (`cells.spice` in its run folder) holds every block as its extracted netlist, and each block's own configuration labels its rows `layout`. The run is `make test` on a clean clone of commit b019085 on 2026-12-25, which ends in `signoff run` on the five block configurations and on `signoff/coifa.toml`.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| function_tt (calibrated offset, tt) | ≤ 150 µV | +0.5 µV | tt | extracted core |
-| offset_cal | ≤ 150 µV | −38.8 µV | ss_hot | extracted core |
-| offset_cal_mismatch (2 samples) | ≤ 150 µV | −44.2 µV | ss_cold, sample 2 | extracted core |
-| cal_cycles | ≤ 250 | 109 | ss_hot | extracted core |
-| cal_cycles_mismatch (2 samples) | ≤ 250 | 127 | ff_hot, sample 2 | extracted core |
-| offset_pre (reported only) | none | −292.6 µV to +160.6 µV nominal | ff_hot, ss_cold | extracted core |
-| offset_cal_stretch (stretch) | ≤ 100 µV | −38.8 µV | ss_hot | extracted core |
-| trim_cover (30 samples) | ≥ 1.2 | 3.87 | ff_hot, sample 15 | extracted core |
-| dc_gain | ≥ 80 dB | 90.8 dB | ss_hot | extracted core |
-| ugf | ≥ 30 MHz | 41.2 MHz | ss_hot | extracted core |
-| phase_margin | ≥ 60° | 64.6° | ff_hot | extracted core |
-| settling | ≤ 100 ns | 63.6 ns | ss_hot | extracted core |
-| supply_power | ≤ 1.3 mW | 0.821 mW | tt | extracted core |
-| startup | ≤ 10 µs | 0.99 µs | ss_cold | extracted core |
-| drift (stretch) | ≤ 5 µV/°C | 0.95 µV/°C | tt | extracted core |
-| model_agreement | ≤ 2 codes | 0 at every corner | | model against extracted core |
+| function_tt (calibrated offset, tt) | ≤ 150 µV | +1.4 µV | tt | extracted blocks |
+| offset_cal | ≤ 150 µV | −28.3 µV | ss_hot | extracted blocks |
+| offset_cal_mismatch (9 samples) | ≤ 150 µV | −46.2 µV | ss_hot, sample 2 | extracted blocks |
+| cal_cycles | ≤ 250 | 109 | ss_hot | extracted blocks |
+| cal_cycles_mismatch (9 samples) | ≤ 250 | 118 | tt, sample 3 | extracted blocks |
+| offset_pre (reported only) | none | −292.8 µV to +177.6 µV nominal | ff_hot, ss_cold | extracted blocks |
+| offset_cal_stretch (stretch) | ≤ 100 µV | −28.3 µV | ss_hot | extracted blocks |
+| trim_cover (30 samples) | ≥ 1.2 | 2.47 | ss_hot, sample 23 | extracted blocks |
+| dc_gain | ≥ 80 dB | 90.4 dB | ss_hot | extracted blocks |
+| ugf | ≥ 30 MHz | 34.4 MHz | ss_hot | extracted blocks |
+| phase_margin | ≥ 60° | 63.8° | ff_hot | extracted blocks |
+| settling | ≤ 100 ns | 78.9 ns | ss_hot | extracted blocks |
+| supply_power | ≤ 1.3 mW | 0.807 mW | tt | extracted blocks |
+| startup | ≤ 10 µs | 1.03 µs | ss_cold | extracted blocks |
+| drift (stretch) | ≤ 5 µV/°C | 0.96 µV/°C | tt | extracted blocks |
+| model_agreement | ≤ 2 codes | 0 at every corner | | model against extracted blocks |
 | logic_bench | 0 errors | 0 of 16,409 cases | | model and RTL |
 | logic_reset | 0 unknown outputs | 0 | | RTL |
 | logic_setup_slack | ≥ 0 ns | 57.709 ns | slow cells | routed controller |
 | logic_hold_slack | ≥ 0 ns | 0.159 ns | fast cells | routed controller |
 | logic_route | 0 violations | 0 | | routed controller |
-| comparator_decision (the project's own row) | ≤ 20 ns | 2.59 ns | ss_hot | schematic |
-| cal_sample_positive (the project's own row) | at least one sample above +300 µV before trim | 0 at every corner, unmet and pending | every corner | extracted core |
-| cal_sample_negative (the project's own row) | at least one sample below −300 µV before trim | 1 (both samples) | every corner | extracted core |
-| model_lsb (the project's own row, tt) | 26.7 µV to 40 µV | 34.65 µV | tt | extracted core |
-| model_dnl_carries (the project's own row, tt) | ≤ 0.5 LSB | 0.030 LSB | tt | extracted core |
-| drift_mismatch (the project's own stretch row, 2 samples) | ≤ 5 µV/°C | 1.11 µV/°C | tt, sample 1 | extracted core |
-| core_reach_pos (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 8.27 mV | ss_hot | extracted core |
-| core_reach_neg (`signoff/coifa_core.toml`) | ≥ 6.8 mV | 8.25 mV | ss_hot | extracted core |
+| offset_cal_low (the project's own row) | ≤ 150 µV at 0.2 V | −19.9 µV | ff_hot | extracted blocks |
+| offset_cal_high (the project's own row) | ≤ 150 µV at 0.7 V | −34.0 µV | ss_hot | extracted blocks |
+| offset_cal_low_mismatch (the project's own row, 9 samples) | ≤ 150 µV at 0.2 V | −79.6 µV | ff_hot, sample 9 | extracted blocks |
+| offset_cal_high_mismatch (the project's own row, 9 samples) | ≤ 150 µV at 0.7 V | −47.2 µV | ss_hot, sample 2 | extracted blocks |
+| comparator_decision (the project's own row) | ≤ 20 ns | 3.26 ns | ss_cold | extracted blocks |
+| cal_sample_positive (the project's own row) | at least one sample above +300 µV before trim | 1 of 9 | ff_hot | extracted blocks |
+| cal_sample_negative (the project's own row) | at least one sample below −300 µV before trim | 2 of 9 | ss_cold | extracted blocks |
+| model_lsb (the project's own row, tt) | 26.7 µV to 40 µV | 35.82 µV | tt | extracted blocks |
+| model_dnl_carries (the project's own row, tt) | ≤ 0.5 LSB | 0.033 LSB | tt | extracted blocks |
+| drift_mismatch (the project's own stretch row, 2 samples) | ≤ 5 µV/°C | 1.82 µV/°C | tt, sample 2 | extracted blocks |
 
-The core's own configuration ends SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match and 43,450 µm² of core. Every planted fault is caught:
+The calibration testbench reads the offset of the frozen code at 0.45 V, then moves the follower's input to 0.2 V and to 0.7 V in the same transient. The offset rows at 0.2 V and 0.7 V hold the nominal circuit and the nine samples at 150 µV. The shift from 0.45 V to either end is budgeted at 40 µV, so that the worst residual of 90 µV keeps margin. The nominal circuit stays within that budget at every corner (worst −36.0 µV at ff_hot towards 0.2 V), and so does every sample at tt, ss_cold and ss_hot, but six of the nine samples pass it at ff_hot, the worst by −58.1 µV. That miss is listed in `signoff/pending` (see the design review, R4.7).
+
+Each drawn block has a configuration of its own, of kind analog, that judges its DRC in KLayout and Magic, its LVS and its extraction, and holds one row on the block alone. Each ends SIGNOFF PASS in the same run.
+
+| Block | Configuration | Row on the block alone | Limit | Figure | Worst corner | Area (LVS) |
+|---|---|---|---|---|---|---|
+| coifa_core | `signoff/coifa_core.toml` | core_reach_pos, core_reach_neg (offset that each full-scale DAC cancels) | ≥ 6.8 mV | 7.44 mV, 7.43 mV | ss_hot | 44,503 µm² |
+| coifa_stage2 | `signoff/coifa_stage2.toml` | stage2_gain (DC gain into 20 kΩ ∥ 2 pF at 0.45 V) | ≥ 22 dB | 28.4 dB | ss_hot | 1,883.5 µm² |
+| coifa_switches | `signoff/coifa_switches.toml` | switch_on_resistance (series gate at 0.7 V) | ≤ 200 Ω | 104.0 Ω | ss_cold | 699.7 µm² |
+| coifa_comparator | `signoff/coifa_comparator.toml` | comparator_decision_time | ≤ 20 ns | 3.26 ns | ss_cold | 2,132.5 µm² |
+| coifa_bias | `signoff/coifa_bias.toml` | bias_supply_current (10 µA into ibias) | ≤ 60 µA | 37.5 µA | ff_hot | 26,291 µm² |
+
+Every planted fault is caught:
 
 | Fault | Caught by | Figure with the fault |
 |---|---|---|
-| Miller capacitor tied past the nulling resistor | phase_margin | 37.0° at ff_hot |
-| trim reference with 256 units instead of 512 | model_lsb | 69.1 µV at tt |
+| Miller capacitor tied past the nulling resistor, in the schematic and the drawn stage 2 | phase_margin | 36.6° at ff_hot |
+| trim reference with 256 units instead of 512, in the schematic and the drawn bias | model_lsb | 71.1 µV at tt |
 | first decision halves the step | logic_bench | 3,885 failed cases |
 | fold wire that misses bit 7 of each DAC (`signoff/coifa_core.toml`) | LVS | mismatch |
 
-The run of `signoff/coifa.toml` ends SIGNOFF OPEN, with only the row `cal_sample_positive` open, while `signoff/coifa_core.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. The open items, each with its reason, are in `signoff/pending`, which `make test` prints first.
+Every configuration ends SIGNOFF PASS. Only SIGNOFF PASS is signed off. In a clone with nothing beside it the lock comparison has no locked files to read and reports N/A. `signoff/pending`, which `make test` prints first, holds the one budget that is missed, with its reason. It is no row of a configuration.
 
-## Layout of the core
+## Layout
 
-`layout/coifa_core.py` draws `coifa_core` with `klayout.db` from rectangles and straight wires (`make layout` writes `build/layout/coifa_core.gds`). The core is 168.36 µm by 258.08 µm, 43,450 µm² (the LVS figure of `signoff run signoff/coifa_core.toml`).
+Each block is drawn by a script in `layout/` with `klayout.db`, from rectangles and straight wires on the primitives of `layout/devices.py`, and `make layout` writes every GDS under `build/layout/`. Each script takes its device sizes from one table that follows the block's schematic, and draws every finger at the schematic's finger width, since the extracted netlist is simulated finger by finger and the kit's models are binned by width.
 
 ![Layout of coifa_core](doc/coifa_core_layout.png)
 
-The two DACs share one array of 4 rows by 128 columns of 0.8 µm by 20 µm units at the bottom, with a ring of dummy units. Columns alternate P N N P, so both DACs have one centroid, and the units of each bit are placed in point-symmetric pairs about the array centre. The cascodes, steering pairs and bit inverters of the 16 bits sit in a strip along the array's top edge, and a channel above it carries the trim bits, `vbt` and `vbpc` to the side edges. Stage 1 sits above, mirrored about the array's centre line. Its input pair is one row of two-finger units in ABBA order with a dummy finger at each end, in an n-well on the common source. The sinks, cascodes, loads, degeneration resistors and bypass capacitors are drawn as mirrored pairs about the same line, and the folded-node wires from the DAC strip to stage 1 are mirror images of equal length. The stage-1 sizes come from one table in `layout/stage1.py` that follows `spice/coifa_stage1.spice`. The PNG is made by `make layout-plot` (`scripts/plot_layout.py`).
+`coifa_core` (`layout/coifa_core.py`) is 168.36 µm by 264.33 µm. The two DACs share one array of 4 rows by 128 columns of 0.8 µm by 20 µm units at the bottom, with a ring of dummy units. Columns alternate P N N P, so both DACs have one centroid, and the units of each bit are placed in point-symmetric pairs about the array centre. The cascodes, steering pairs and bit inverters of the 16 bits sit in a strip along the array's top edge, and a channel above it carries the trim bits, `vbt` and `vbpc` to the side edges. Stage 1 sits above, mirrored about the array's centre line. Its input pair is one row of two-finger units in ABBA order with a dummy finger at each end, in an n-well on the common source. The sinks, cascodes, loads, degeneration resistors and bypass capacitors are drawn as mirrored pairs about the same line, and the folded-node wires from the DAC strip to stage 1 are mirror images of equal length. The stage-1 sizes come from `layout/stage1.py`.
 
-Magic extracts every unit and finger as a device of its own (958 devices), which makes a calibration transient too slow for CI. `make extract` therefore runs `signoff extract` and merges each set of parallel transistors into one device with `m` and `mult` equal to their count (`layout/merge_parallel.py`, 114 devices), keeping every extracted capacitor. `signoff/coifa_core.toml` judges DRC, LVS and extraction of the core and holds two rows of its own on the core alone (the input offset that each full-scale DAC cancels, from `benches/core.sp`). `signoff/coifa.toml` simulates the same merged netlist in every bench that uses the core.
+![Layouts of coifa_stage2, coifa_switches, coifa_comparator and coifa_bias, left to right](doc/coifa_blocks_layout.png)
+
+| Block | Script | Size | Placement |
+|---|---|---|---|
+| coifa_stage2 | `layout/coifa_stage2.py` | 65.45 µm by 28.78 µm | the source in its own well, then the driver, the nulling resistor and the Miller capacitor beside it, with short `v1` and `out` wires |
+| coifa_switches | `layout/coifa_switches.py` | 26.53 µm by 26.38 µm | the `gp` gates and the `gn` gates as mirror images about the axis, the kit's drive cells placed from the kit's GDS in one row on the axis |
+| coifa_comparator | `layout/coifa_comparator.py` | 38.05 µm by 56.05 µm | preamplifier units in two rows, ABBA over BAAB, with dummy fingers, the latch's input, regeneration and reset devices mirrored, `inp` and `inn` routed side by side, the SR latch from the kit's cells |
+| coifa_bias | `layout/coifa_bias.py` | 160.36 µm by 163.95 µm | the 512 trim reference units in the DAC's array with a dummy ring, the reference diode and its two copies in one row in mirrored order, the replica resistors in a bank beside the rows |
+
+The PNGs are made by `make layout-plot` (`scripts/plot_layout.py`).
+
+Magic extracts every unit and finger as a device of its own (974 devices in the core, 813 in the bias), which makes a calibration transient too slow for CI. `make extract` therefore runs `signoff extract` on both and merges each set of parallel transistors into one device with `m` and `mult` equal to their count (`layout/merge_parallel.py`, 114 devices in the core and 21 in the bias), keeping every extracted capacitor. The three small blocks are simulated from Magic's netlist as it is.
 
 ## Calibration at the typical corner
 
-`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 and 2, on the extracted core, and prints their figures. The table comes from `signoff sim signoff/coifa.toml calibration --corner tt --samples 2` at commit b2b61f0, after the trim reference change of the design review's case R3.5, which redrew both samples.
+`make calibrate` runs the calibration testbench at tt for the nominal circuit and for mismatch samples 1 to 3, on the extracted blocks, and prints their figures. Sample 3 is positive before trim, so both DACs step. The table comes from the same runs in `make test` on the clean clone of commit b019085, with sample 5, the other positive one at tt.
 
-| Run | Pre-trim offset | Frozen code | Cycles from cal | Cycles from reset | Calibrated offset |
-|---|---|---|---|---|---|
-| nominal | +0.5 µV | 0 | 100 | 164 | +0.5 µV |
-| sample 1 | −1149.3 µV | −32 | 109 | 173 | −29.1 µV |
-| sample 2 | −1385.4 µV | −38 | 109 | 173 | −40.0 µV |
+| Run | Pre-trim offset | Frozen code | Cycles from cal | Cycles from reset | Offset at 0.45 V | at 0.2 V | at 0.7 V |
+|---|---|---|---|---|---|---|---|
+| nominal | +1.4 µV | 0 | 100 | 164 | +1.4 µV | +6.2 µV | −1.7 µV |
+| sample 1 | −3.9 µV | 0 | 100 | 164 | −3.9 µV | +13.2 µV | −20.5 µV |
+| sample 2 | −451.7 µV | −12 | 100 | 164 | −19.7 µV | −20.9 µV | −17.2 µV |
+| sample 3 | +353.9 µV | +10 | 118 | 182 | +18.0 µV | +30.8 µV | +5.4 µV |
+| sample 5 | +693.1 µV | +18 | 100 | 164 | +20.4 µV | +24.5 µV | +17.6 µV |
 
-On the extracted core both samples are negative before trim at every corner, so the calibrations of the sign-off never step to positive codes (see the design review, case R3.6). The row `cal_sample_positive` therefore stands in `signoff/pending`. On the schematic the two samples had opposite signs.
+Over the four corners and nine samples the pre-trim offsets range from −1436 µV to +848 µV, and every corner holds at least one sample above +300 µV and two below −300 µV, so the calibrations of the sign-off step both DACs (see the design review, R4.1).
 
 ![Calibration of mismatch sample 2 at tt](doc/calibration_tt.png)
 
-The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`, here the run of the table. The output sits 1.4 mV below vcm during the wait after reset, steps with the code from clock 79, and stays within one LSB (about 35 µV) once the code freezes.
+The plot shows the output about vcm, the trim code and the comparator decisions of sample 2. From clock 335 the input steps to 0.2 V and then 0.7 V, which takes the output off the plot's scale. It is made by `make plot` (`scripts/plot_calibration.py`) from the run of `make calibrate`.
 
 ## Real-number model
 
@@ -114,16 +141,16 @@ The plot shows the output about vcm, the trim code and the comparator decisions 
 
 The `model` bench (`benches/model.py`, a command bench) runs these simulations at each corner on the same netlists as the other benches, calibrates the model with its parameters (`build/model/coifa_model_run`, built by `make model`), runs the transistor calibration deck at the same corner, and prints `code_error`. It also prints every parameter it took, the LSB of each DAC and the DNL at the binary carries. The input-referred LSB must lie between 26.7 µV, which gives the 6.8 mV reach with 255 codes, and 40 µV, with which 1.5 LSB and the comparator term fill the residual budget at ss_hot. The DNL at the carries must be at most 0.5 LSB. Both rows are held at tt alone, so that a planted fault that reruns them costs one corner.
 
-The sign-off run of `make test` at commit ec21e48 gave, on the extracted core:
+The sign-off run of `make test` on the clean clone of commit b019085 gave, on the extracted blocks:
 
 | Corner | Offset at code 0 | LSB | Carry DNL | Release gain | Comparator threshold | Model code | Transistor code |
 |---|---|---|---|---|---|---|---|
-| tt | +0.5 µV | 34.65 µV | 0.030 LSB | 406 | −0.1 mV | 0 | 0 |
-| ss_cold | +160.6 µV | 32.52 µV | 0.058 LSB | 415 | +0.1 mV | +6 | +6 |
-| ss_hot | +91.1 µV | 32.39 µV | 0.024 LSB | 328 | −0.1 mV | +4 | +4 |
-| ff_hot | −292.6 µV | 36.83 µV | 0.023 LSB | 412 | +0.1 mV | −8 | −8 |
+| tt | +1.4 µV | 35.82 µV | 0.033 LSB | 349 | +0.1 mV | 0 | 0 |
+| ss_cold | +177.6 µV | 31.70 µV | 0.053 LSB | 355 | +0.5 mV | +6 | +6 |
+| ss_hot | +93.3 µV | 30.30 µV | 0.024 LSB | 287 | +0.7 mV | +4 | +4 |
+| ff_hot | −292.8 µV | 38.56 µV | 0.023 LSB | 356 | +0.3 mV | −8 | −8 |
 
-Both mismatch samples at tt (`signoff sim signoff/coifa.toml model --corner tt --samples 2`, commit c974614, before the trim reference change of the design review's case R3.5 redrew the samples) also froze at the transistors' codes (−12 and −28). They read a carry DNL of 0.27 LSB and 0.45 LSB, because the merged netlist gives each bit's parallel units one shared mismatch draw (see the design review, R3.7), so a bit's current error is that of one unit rather than the average of its units. No row holds the samples' DNL.
+Both mismatch samples at tt (`signoff sim signoff/coifa.toml model --corner tt --samples 2`, commit c974614, before the trim reference change of the design review's case R3.5 redrew the samples) also froze at the transistors' codes (−12 and −28). They read a carry DNL of 0.27 LSB and 0.45 LSB. These are true draws of the bit currents. The merged netlist gives each bit's parallel units one device, but the kit's mismatch terms divide by the square root of l·w·mult, so a bit with `mult` equal to its unit count carries the mismatch of that many units (see the design review, R4.8). No row holds the samples' DNL.
 
 `make model-records` runs the records that are too long for CI. The controller's bench sweeps every pre-trim offset of the range in quarter-LSB steps at every gamma0, and `model/dac_linearity.py` gives the INL and DNL of every code of both DACs from the bit weights of the model bench at tt. Their results are in `doc/records/`.
 
@@ -143,16 +170,16 @@ Each command builds what it needs from source on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | builds the cosimulation library of the controller and the extracted core, and calibrates at tt (nominal circuit and samples 1 and 2), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
-| `make test` | builds the controller, lints and synthesises it, runs the unit tests, draws and extracts the core, prints `signoff/pending` and runs `signoff run` on `signoff/coifa_core.toml` and `signoff/coifa.toml` |
-| `make layout`, `make extract` | the core's GDS, and its merged extracted netlist |
-| `make plot`, `make layout-plot` | the calibration plot and the layout plot in `doc/` |
+| `make calibrate` | builds the cosimulation library of the controller, draws and extracts the blocks, and calibrates at tt (nominal circuit and samples 1 to 3), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
+| `make test` | builds the controller, lints and synthesises it, runs the unit tests, draws every block and extracts the core and the bias, prints `signoff/pending` and runs `signoff run` on the five block configurations and on `signoff/coifa.toml` |
+| `make layout`, `make extract` | every block's GDS, and the merged extracted netlists of the core and the bias |
+| `make plot`, `make layout-plot` | the calibration plot and the layout plots in `doc/` |
 | `make model`, `make model-records` | the model's runner, and the model's records in `doc/records/` |
 | `make -C rtl bench`, `make -C rtl reset`, `make flow` | the controller's bench around the model, its reset test, and its OpenROAD flow into `build/flow` |
-| `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 11 minutes on 2 cores) |
-| `make curves` | the datasheet's curves from `datasheet/coifa_curves.toml` (loop gain, step, PSRR and CMRR, noise estimate, offset before and after trim over 30 samples, drift), plotted into `doc/` (outside CI, about 7 minutes on 2 cores) |
+| `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 12 minutes on 2 cores) |
+| `make curves` | the datasheet's curves from `datasheet/coifa_curves.toml` (loop gain, step, PSRR and CMRR, noise estimate, offset before and after trim over 30 samples, drift), plotted into `doc/` (outside CI, about 11 minutes on 2 cores) |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 648 s on 8 cores with an empty HOME (clean clone of commit ec21e48, 2026-12-25). Its CPU time was not measured in that run. From the CPU time of the previous whole run (2,585 s) and the benches added since (the model bench at four corners, about 900 s, its fault at tt, about 190 s, and the flow, about 170 s), it is estimated at about 3,900 s, which puts a 2-core machine at about 35 minutes (not run there). One calibration run on the extracted core takes 195 s at ss_hot on one thread.
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 1,137 s (19 minutes) on 8 cores with an empty HOME, on a clean clone of commit b019085 on 2026-12-25, with 6,815 s of CPU time, which puts a 2-core machine at about one hour (not run there). Its last line is SIGNOFF PASS for `signoff/coifa.toml`, after SIGNOFF PASS for each block configuration. The 40 calibrations of the sign-off took 90 s to 160 s each (119 s on average) with eight running at once. The rows took 859 s of the run and the three planted faults of `signoff/coifa.toml` 193 s.
 
 ## Tools
 
@@ -165,19 +192,19 @@ Each command builds what it needs from source on a fresh machine.
 | Yosys with `read_slang` | synthesis check of the controller, and synthesis in the flow |
 | OpenROAD and its flow scripts under `$FLOW_HOME` | place and route of the controller on sky130hd, timed at the slow and fast corners |
 | SKY130 PDK under `$PDK_ROOT` | transistor models, and the `sky130_fd_sc_hd` cells that drive the switches and, in the calibration testbench, the trim bits |
-| KLayout's Python module (`$PYTHON_EXE`) | draws the core and the layout plot |
+| KLayout's Python module (`$PYTHON_EXE`) | draws every block and the layout plots |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
-| Python 3 | merges the extracted netlist; `make plot` installs matplotlib and NumPy into `build/venv` |
+| Python 3 | merges the extracted netlists; `make plot` installs matplotlib and NumPy into `build/venv` |
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | coifa_bias | `spice/coifa_bias.spice` | sink, cascode and load bias from the 10 µA bench current, and the trim reference |
-| coifa_stage1 | `spice/coifa_stage1.spice` | `pfet_01v8_lvt` pair with its well on the common source, 50 µA tail, 75 µA sinks, degenerated lvt loads |
+| coifa_stage1 | `spice/coifa_stage1.spice` | `pfet_01v8_lvt` pair with its well on the common source, 50 µA tail, 75 µA sinks of 300 µm by 4 µm, degenerated lvt loads |
 | coifa_trimdac | `spice/coifa_trimdac.spice` | 8-bit binary PMOS current DAC, one cascode a bit, NMOS steering |
 | coifa_core | `spice/coifa_core.spice` | stage 1 and both DACs |
-| coifa_stage2 | `spice/coifa_stage2.spice` | common-source output, 1.35 pF MIM Miller capacitor and a `res_high_po` nulling resistor |
+| coifa_stage2 | `spice/coifa_stage2.spice` | common-source output, 1.46 pF MIM Miller capacitor and a `res_high_po` nulling resistor |
 | coifa_comparator | `spice/coifa_comparator.spice` | lvt preamplifier, PMOS-input StrongARM and SR latch |
 | coifa_switches | `spice/coifa_switches.spice` | input, calibration and hold transmission gates with kit-cell drives |
 | coifa | `spice/coifa.spice` | the top |
@@ -195,7 +222,7 @@ Each command builds what it needs from source on a fresh machine.
 | trimp0..7, trimn0..7 | digital input | DAC bits on the non-inverting and inverting folded nodes |
 | comp | digital output | comparator decision |
 
-The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 155 to 191 clocks over the four corners and both mismatch samples, at most 191 clocks (38.2 µs) at ff_hot with sample 2, in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
+The controller runs from a 5 MHz clock. After reset release it waits 64 clocks, then calibrates in steps of nine clocks with a starting step of 2^gamma0 LSB (pin values below 4 act as 4). From reset release to a frozen code the calibration testbench (gamma0 = 5) took 146 to 182 clocks over the four corners, the nominal circuit and the nine mismatch samples, at most 182 clocks (36.4 µs), in the clean-clone run above. The supply ramp of 1 µs comes before the release. The step halves at each sign reversal, and the code freezes after four steps of one LSB. `range_err` is raised when the code stays at full scale for four steps or after 27 steps without a freeze.
 
 The datasheet, with the typical curves and the runs that made them, is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 

@@ -67,34 +67,38 @@ The controller `coifa_ctrl` drives the calibration pins.
 
 ## Operation
 
-After reset release the controller waits 64 clocks so that the bias and the trim reference settle, then calibrates in steps of nine clocks. In each step the output is held at vcm for one clock and released for eight, and the comparator decides the sign of the output at the end of the step. The step starts at 2^gamma0 LSB and halves at each sign reversal, and the code freezes after four steps of one LSB. Outside calibration `cal` and `hold` are low, the inputs reach the pair through the series gates, and the frozen code stays on the DAC bits. One LSB is about 34.6 µV at the input over the whole temperature range at tt, because the trim reference current falls with temperature as the input pair's gm does.
+After reset release the controller waits 64 clocks so that the bias and the trim reference settle, then calibrates in steps of nine clocks. In each step the output is held at vcm for one clock and released for eight, and the comparator decides the sign of the output at the end of the step. The step starts at 2^gamma0 LSB and halves at each sign reversal, and the code freezes after four steps of one LSB. Outside calibration `cal` and `hold` are low, the inputs reach the pair through the series gates, and the frozen code stays on the DAC bits. One LSB is about 35.8 µV at the input at tt. The trim reference current falls with temperature as the input pair's gm does, so that the LSB holds over temperature.
 
 ## Electrical characteristics
 
-Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, res and cap high), ss_hot (1.7 V, 105 °C, res and cap high) and ff_hot (1.9 V, 105 °C, res and cap low), with the clock at 5 MHz and the load of 2 pF in parallel with 20 kΩ. The figures come from the run of `make test` on a clean clone of commit ec21e48. The core (stage 1 and both DACs) is its merged extracted netlist in every run, and the other blocks are schematics with estimated wire loads.
+Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, res and cap high), ss_hot (1.7 V, 105 °C, res and cap high) and ff_hot (1.9 V, 105 °C, res and cap low), with the clock at 5 MHz and the load of 2 pF in parallel with 20 kΩ. The figures come from the run of `make test` on a clean clone of commit b019085. Every block is drawn, and every run simulates the extracted netlists (the core and the bias merged), wired by the top schematic.
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Offset after calibration, follower at 0.45 V | ≤ 150 µV | +0.5 µV | −35.2 µV | −38.8 µV | +2.4 µV | extracted core |
-| Offset after calibration, mismatch samples 1 and 2 | ≤ 150 µV | −29.1, −40.0 µV | −30.3, −44.2 µV | −17.8, +18.1 µV | +38.6, −3.8 µV | extracted core |
-| Calibration cycles from `cal` rising | ≤ 250 | 100 | 91 | 109 | 100 | extracted core |
-| Calibration cycles, mismatch samples 1 and 2 | ≤ 250 | 109, 109 | 118, 100 | 100, 100 | 118, 127 | extracted core |
-| Offset before trim, nominal (reported only) | none | +0.5 µV | +160.6 µV | +91.1 µV | −292.6 µV | extracted core |
-| Trim reach over pre-trim offset, worst of 30 samples | ≥ 1.2 | 4.09 | 4.05 | 4.12 | 3.87 | extracted core |
-| Open-loop DC gain, output at 0.45 V | ≥ 80 dB | 95.8 dB | 98.1 dB | 90.8 dB | 91.7 dB | extracted core |
-| Unity-gain frequency | ≥ 30 MHz | 48.2 MHz | 65.4 MHz | 41.2 MHz | 42.1 MHz | extracted core |
-| Phase margin as a follower | ≥ 60° | 78.9° | 87.9° | 82.0° | 64.6° | extracted core |
-| Settling of a 0.2 V to 0.7 V step to 0.1% | ≤ 100 ns | 51.4 ns | 56.5 ns | 63.6 ns | 44.2 ns | extracted core |
-| Supply power outside calibration | ≤ 1.3 mW | 0.821 mW | | | | extracted core |
-| Start-up, supply ramp to output within 1 mV | ≤ 10 µs | 0.86 µs | 0.99 µs | 0.97 µs | 0.78 µs | extracted core |
-| Comparator decision, 5 mV about 0.45 V, other input 0.02 V to 1.6 V | ≤ 20 ns | 1.90 ns | 2.50 ns | 2.59 ns | 1.70 ns | schematic |
-| Frozen code, model against transistors | ≤ 2 codes | 0 | 0 | 0 | 0 | model and extracted core |
-| Input-referred trim LSB, mean of both DACs | 26.7 µV to 40 µV at tt | 34.65 µV | 32.52 µV | 32.39 µV | 36.83 µV | model bench, extracted core |
-| DNL at the binary carries | ≤ 0.5 LSB at tt | 0.030 LSB | 0.058 LSB | 0.024 LSB | 0.023 LSB | model bench, extracted core |
-| Offset drift after a 27 °C trim (stretch) | ≤ 5 µV/°C | 0.95 µV/°C | | | | extracted core |
-| Offset drift, mismatch samples 1 and 2 (stretch) | ≤ 5 µV/°C | 1.11, 0.47 µV/°C | | | | extracted core |
+| Offset after calibration, follower at 0.45 V | ≤ 150 µV | +1.4 µV | −13.3 µV | −28.3 µV | +16.1 µV | extracted blocks |
+| Offset after calibration, nine mismatch samples | ≤ 150 µV | −19.7 to +26.0 µV | −40.7 to +23.8 µV | −46.2 to +22.4 µV | −34.1 to +26.6 µV | extracted blocks |
+| Offset with the frozen code, follower at 0.2 V | ≤ 150 µV | +6.2 µV | −8.2 µV | −15.4 µV | −19.9 µV | extracted blocks |
+| Offset with the frozen code at 0.2 V, nine samples | ≤ 150 µV | −20.9 to +32.8 µV | −49.7 to +44.7 µV | −39.2 to +43.0 µV | −79.6 to −3.1 µV | extracted blocks |
+| Offset with the frozen code, follower at 0.7 V | ≤ 150 µV | −1.7 µV | −15.8 µV | −34.0 µV | +14.3 µV | extracted blocks |
+| Offset with the frozen code at 0.7 V, nine samples | ≤ 150 µV | −20.5 to +30.7 µV | −36.1 to +15.2 µV | −47.2 to +15.2 µV | −37.7 to +29.7 µV | extracted blocks |
+| Calibration cycles from `cal` rising | ≤ 250 | 100 | 91 | 109 | 100 | extracted blocks |
+| Calibration cycles, nine mismatch samples | ≤ 250 | 91 to 118 | 91 to 109 | 91 to 118 | 82 to 118 | extracted blocks |
+| Offset before trim, nominal (reported only) | none | +1.4 µV | +177.6 µV | +93.3 µV | −292.8 µV | extracted blocks |
+| Trim reach over pre-trim offset, worst of 30 samples | ≥ 1.2 | 2.87 | 2.80 | 2.47 | 2.76 | extracted blocks |
+| Open-loop DC gain, output at 0.45 V | ≥ 80 dB | 95.1 dB | 96.8 dB | 90.4 dB | 91.9 dB | extracted blocks |
+| Unity-gain frequency | ≥ 30 MHz | 39.6 MHz | 49.9 MHz | 34.4 MHz | 35.6 MHz | extracted blocks |
+| Phase margin as a follower | ≥ 60° | 77.7° | 88.0° | 81.0° | 63.8° | extracted blocks |
+| Settling of a 0.2 V to 0.7 V step to 0.1% | ≤ 100 ns | 66.0 ns | 70.5 ns | 78.9 ns | 59.2 ns | extracted blocks |
+| Supply power outside calibration | ≤ 1.3 mW | 0.807 mW | | | | extracted blocks |
+| Start-up, supply ramp to output within 1 mV | ≤ 10 µs | 0.96 µs | 1.03 µs | 1.02 µs | 1.00 µs | extracted blocks |
+| Comparator decision, 5 mV about 0.45 V, other input 0.02 V to 1.6 V | ≤ 20 ns | 2.37 ns | 3.26 ns | 3.25 ns | 2.05 ns | extracted comparator |
+| Frozen code, model against transistors | ≤ 2 codes | 0 | 0 | 0 | 0 | model and extracted blocks |
+| Input-referred trim LSB, mean of both DACs | 26.7 µV to 40 µV at tt | 35.82 µV | 31.70 µV | 30.30 µV | 38.56 µV | model bench, extracted blocks |
+| DNL at the binary carries | ≤ 0.5 LSB at tt | 0.033 LSB | 0.053 LSB | 0.024 LSB | 0.023 LSB | model bench, extracted blocks |
+| Offset drift after a 27 °C trim (stretch) | ≤ 5 µV/°C | 0.96 µV/°C | | | | extracted blocks |
+| Offset drift, mismatch samples 1 and 2 (stretch) | ≤ 5 µV/°C | 0.38, 1.82 µV/°C | | | | extracted blocks |
 
-A figure left blank is not judged at that corner, because the specification names one corner for it. The model bench's LSB and DNL rows are held at tt alone, and their figures at the other corners are printed by the same bench. The stretch row on the calibrated offset (at most 100 µV) holds at every corner. Of the project's own rows, one is unmet: both fixed mismatch samples are negative before trim at every corner, so no calibration of the sign-off steps to positive codes, and the row that asks for a sample above +300 µV stays open until the sample count of the mismatch rows is raised.
+A figure left blank is not judged at that corner, because the specification names one corner for it. The model bench's LSB and DNL rows are held at tt alone, and their figures at the other corners are printed by the same bench. The stretch row on the calibrated offset (at most 100 µV) holds at every corner. The offset rows at 0.2 V and 0.7 V are the project's own. The shift of the calibrated offset from 0.45 V to either end of the input range stays within 40 µV for the nominal circuit at every corner (−36.0 µV at ff_hot towards 0.2 V is the largest) and for every sample at tt, ss_cold and ss_hot, while six of the nine samples shift by 41 µV to 58 µV towards 0.2 V at ff_hot.
 
 The controller passes its self-checking bench around the model (16,409 cases, 0 failures) and its reset test in Icarus (0 outputs unknown after reset). Through the stock OpenROAD flow on sky130hd it has 57.709 ns of setup slack at the slow corner, 0.159 ns of hold slack at the fast corner with a 5% derate, and no routing, antenna or DRC violation, in 332 cells and 3,413 µm² (434 cells and 3,541 µm² with taps, fill and decaps).
 
@@ -108,15 +112,15 @@ The controller passes its self-checking bench around the model (16,409 cases, 0 
 | each LMS step | 9 clocks | `hold` high in clock 0, low in clocks 1 to 8, `strobe` rises in the middle of clock 8 |
 | code frozen | at most 308, which is 244 after `cal` rises (the 27-step limit) | `done` rises, `cal` and `hold` fall |
 
-The comparator's decision is sampled at the rising edge that starts the next step. The step starts at 2^gamma0 LSB (32 LSB with the default 5), halves at each sign reversal but never on the first decision, and the code freezes after four steps of 1 LSB. `range_err` rises with `done` when the code has stayed at full scale for four steps, or when 27 steps pass without a freeze. In the run above, with `rst_n` released at the end of the 1 µs supply ramp and gamma0 = 5, every calibration froze 155 to 191 clocks (31.0 µs to 38.2 µs) after reset release.
+The comparator's decision is sampled at the rising edge that starts the next step. The step starts at 2^gamma0 LSB (32 LSB with the default 5), halves at each sign reversal but never on the first decision, and the code freezes after four steps of 1 LSB. `range_err` rises with `done` when the code has stayed at full scale for four steps, or when 27 steps pass without a freeze. In the run above, with `rst_n` released at the end of the 1 µs supply ramp and gamma0 = 5, every calibration froze 146 to 182 clocks (29.2 µs to 36.4 µs) after reset release.
 
 ![Calibration of mismatch sample 2 at tt](calibration_tt.png)
 
-The plot shows the output about vcm, the trim code and the comparator decisions of mismatch sample 2 at tt, made by `make plot` at commit b2b61f0, whose calibration of that sample gave the same figures as the run above (code −38, 109 cycles, −40.0 µV).
+The plot shows the output about vcm, the trim code and the comparator decisions of mismatch sample 2 at tt, made by `make plot` at commit b019085, whose calibration of that sample gave the same figures as the run above (code −12, 100 cycles, −19.7 µV). From clock 335 the input steps to 0.2 V and then 0.7 V, which takes the output off the plot's scale.
 
 ## Typical characteristics
 
-Every curve below is made by `make curves`, which runs the testbenches of `datasheet/coifa_curves.toml` with `signoff sim` and plots them with `scripts/plot_curves.py`. The core (stage 1 and both DACs) is simulated from its merged extracted netlist, and the other blocks from their schematics. The figures come from the run of commit 091ff91. The corners are those of the sign-off: tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C), ss_hot (1.7 V, 105 °C) and ff_hot (1.9 V, 105 °C).
+Every curve below is made by `make curves`, which runs the testbenches of `datasheet/coifa_curves.toml` with `signoff sim` and plots them with `scripts/plot_curves.py`. Every block is simulated from its extracted netlist, as in the sign-off. The figures come from the run of commit b019085. The corners are those of the sign-off: tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C), ss_hot (1.7 V, 105 °C) and ff_hot (1.9 V, 105 °C).
 
 ### Loop gain and phase
 
@@ -126,11 +130,11 @@ The follower loop is broken by Middlebrook's voltage and current injection betwe
 
 | Corner | Unity-gain frequency | Phase margin |
 |---|---|---|
-| ff_hot | 42.1 MHz | 64.6° |
-| ss_hot | 41.2 MHz | 82.0° |
-| ss_cold | 65.4 MHz | 87.9° |
+| ff_hot | 35.6 MHz | 63.8° |
+| ss_hot | 34.4 MHz | 81.0° |
+| ss_cold | 49.9 MHz | 88.0° |
 
-Run: `signoff sim datasheet/coifa_curves.toml loop --corner ff_hot,ss_hot,ss_cold`, commit 091ff91.
+Run: `signoff sim datasheet/coifa_curves.toml loop --corner ff_hot,ss_hot,ss_cold`, commit b019085.
 
 ### Step response
 
@@ -140,11 +144,11 @@ The follower input steps from 0.2 V to 0.7 V at 2 µs and back at 3 µs, through
 
 | Corner | Settling to 0.1%, rising step |
 |---|---|
-| tt | 51.4 ns |
-| ss_hot | 63.6 ns |
-| ff_hot | 44.2 ns |
+| tt | 66.0 ns |
+| ss_hot | 78.9 ns |
+| ff_hot | 59.2 ns |
 
-Run: `signoff sim datasheet/coifa_curves.toml step --corner tt,ss_hot,ff_hot`, commit 091ff91.
+Run: `signoff sim datasheet/coifa_curves.toml step --corner tt,ss_hot,ff_hot`, commit b019085.
 
 ### Supply and common-mode rejection
 
@@ -154,11 +158,11 @@ Both are taken on the follower at 0.45 V. For PSRR the AC source is on vdd. For 
 
 | Corner | PSRR at DC | CMRR at DC |
 |---|---|---|
-| tt | 66.1 dB | 108.3 dB |
-| ss_cold | 61.3 dB | 96.6 dB |
-| ff_hot | 65.5 dB | 84.4 dB |
+| tt | 65.4 dB | 107.8 dB |
+| ss_cold | 62.0 dB | 95.1 dB |
+| ff_hot | 65.6 dB | 95.2 dB |
 
-Run: `signoff sim datasheet/coifa_curves.toml rejection --corner tt,ss_cold,ff_hot`, commit 091ff91.
+Run: `signoff sim datasheet/coifa_curves.toml rejection --corner tt,ss_cold,ff_hot`, commit b019085.
 
 ### Input-referred noise
 
@@ -168,13 +172,13 @@ The noise is an estimate from a small-signal `.noise` analysis of the follower o
 
 | Corner | Density at 1 kHz (estimate) | Output noise, 0.1 Hz to 100 MHz (estimate) |
 |---|---|---|
-| tt | 151 nV/√Hz | 208 µV rms |
-| ss_hot | 151 nV/√Hz | 252 µV rms |
-| ff_hot | 150 nV/√Hz | 272 µV rms |
+| tt | 124 nV/√Hz | 249 µV rms |
+| ss_hot | 123 nV/√Hz | 297 µV rms |
+| ff_hot | 123 nV/√Hz | 307 µV rms |
 
-The density is flicker noise below about 100 kHz and flattens near 25 nV/√Hz above it.
+The density is flicker noise below about 100 kHz and flattens near 26 nV/√Hz above it.
 
-Run: `signoff sim datasheet/coifa_curves.toml noise --corner tt,ss_hot,ff_hot`, commit 091ff91.
+Run: `signoff sim datasheet/coifa_curves.toml noise --corner tt,ss_hot,ff_hot`, commit b019085.
 
 ### Offset before and after trim
 
@@ -182,9 +186,9 @@ The drift testbench searches for the code that nulls the follower's offset at 27
 
 ![Offset before and after trim over 30 mismatch samples at tt](offset_trim.png)
 
-Over 30 mismatch samples at tt the offset before trim spans −2.13 mV to +1.87 mV, and after trim −15.5 µV to +17.9 µV. The residual is the quantisation of one LSB. Note that this is the static optimum of the code, while the LMS controller freezes within about one LSB of it.
+Over 30 mismatch samples at tt the offset before trim spans −3.38 mV to +1.91 mV, and after trim −16.5 µV to +16.2 µV. The residual is the quantisation of one LSB. Note that this is the static optimum of the code, while the LMS controller freezes within about one LSB of it.
 
-Run: `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30`, commit 091ff91.
+Run: `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30`, commit b019085.
 
 ### Offset drift
 
@@ -194,13 +198,13 @@ With the code of the 27 °C search held, the operating point is taken from −40
 
 | Run | Code | Offset at −40 °C, 27 °C, 105 °C | Drift |
 |---|---|---|---|
-| nominal | 0 | +44.7 µV, +0.5 µV, −73.3 µV | 0.95 µV/°C |
-| sample 1 | −33 | −68.5 µV, +5.6 µV, +28.4 µV | 1.11 µV/°C |
-| sample 2 | −39 | +21.7 µV, −5.6 µV, −42.2 µV | 0.47 µV/°C |
+| nominal | 0 | +51.1 µV, +1.4 µV, −73.2 µV | 0.96 µV/°C |
+| sample 1 | 0 | +21.6 µV, −3.9 µV, −23.3 µV | 0.38 µV/°C |
+| sample 2 | −13 | +116.7 µV, +16.2 µV, −125.9 µV | 1.82 µV/°C |
 
-Over the 30 samples at tt the drift spans 0.47 µV/°C to 2.17 µV/°C. The nominal circuit drifts by the first stage's own balance error, since its code is 0.
+Over the 30 samples at tt the drift spans 0.25 µV/°C to 3.59 µV/°C, against 0.47 µV/°C to 2.17 µV/°C before the first stage was resized for the input range. The cause of that rise has not been traced. The stretch limit of 5 µV/°C holds for every sample. The nominal circuit drifts by the first stage's own balance error, since its code is 0.
 
-Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt` (nominal) and `--samples 30`, commit 091ff91.
+Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt` (nominal) and `--samples 30`, commit b019085.
 
 ## Real-number model
 
@@ -208,6 +212,18 @@ Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt` (nominal) and 
 
 ## Layout
 
-The core (`coifa_stage1` and both trim DACs) is 168.36 µm by 258.08 µm. The DACs share one common-centroid array of 0.8 µm by 20 µm units with a dummy ring, and the input pair is drawn in ABBA order with dummy fingers, mirrored about the array's centre line.
+Every analog block is drawn, and each is signed off by a configuration of its own (DRC in KLayout and Magic, LVS, extraction and one row on the block alone). The areas are the LVS figures of the clean-clone run above.
+
+| Block | Size | Area |
+|---|---|---|
+| coifa_core (stage 1 and both trim DACs) | 168.36 µm by 264.33 µm | 44,503 µm² |
+| coifa_bias | 160.36 µm by 163.95 µm | 26,291 µm² |
+| coifa_stage2 | 65.45 µm by 28.78 µm | 1,883.5 µm² |
+| coifa_comparator | 38.05 µm by 56.05 µm | 2,132.5 µm² |
+| coifa_switches | 26.53 µm by 26.38 µm | 699.7 µm² |
+
+The DACs share one common-centroid array of 0.8 µm by 20 µm units with a dummy ring, and the input pair is drawn in ABBA order with dummy fingers, mirrored about the array's centre line. The 512 trim reference units of the bias sit in an array of the same unit with a dummy ring. The comparator's preamplifier units are in two rows, ABBA over BAAB, and the gates of the two switch sides are mirror images, so that their charge injection into the pair matches. The blocks are not yet placed together in a drawn top.
 
 ![Layout of coifa_core](coifa_core_layout.png)
+
+![Layouts of coifa_stage2, coifa_switches, coifa_comparator and coifa_bias, left to right](coifa_blocks_layout.png)

@@ -1,6 +1,6 @@
 # Calibration time with every block drawn
 
-With stage 2, the switches, the comparator and the bias drawn, the first whole run of `signoff run signoff/coifa.toml` took 300 s to 380 s for each calibration with eight running at once, against 134 s to 150 s in the first release, and would have put CI near 35 minutes on 8 cores. Magic extracts each finger as a device, so the three small blocks grew from about 60 devices in their schematics to 189, and the calibration transient had grown by 6 µs for the input-range steps.
+With stage 2, the switches, the comparator and the bias drawn, the first whole run of `signoff run signoff/coifa.toml` took 300 s to 380 s for each calibration with eight running at once, against 134 s to 150 s in the first release, which puts the 40 calibrations alone near 28 minutes on 8 cores. Magic extracts each finger as a device, so the three small blocks came to 189 devices, and the calibration transient had grown by 6 µs for the input-range steps.
 
 Two changes were measured at ss_hot on one thread with nothing else running (`signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0`):
 

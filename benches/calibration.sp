@@ -90,17 +90,23 @@ meas tran post avg offset from=$&t_from to=$&t_to
 let code = floor(code_end + 0.5)
 let range_err = floor(error_flag / supply + 0.5)
 let offset_uv = post * 1e6
-echo "code = $&code"
-echo "range_err = $&range_err"
-echo "offset_uv = $&offset_uv"
 
 * same code at 0.2 v and 0.7 v, each read after 1.4 us of settling
 meas tran low avg offset from=68.5u to=70u
 meas tran high avg offset from=71.5u to=73u
 let offset_low_uv = low * 1e6
 let offset_high_uv = high * 1e6
-echo "offset_low_uv = $&offset_low_uv"
-echo "offset_high_uv = $&offset_high_uv"
+
+* a code frozen after the 250-cycle limit is read while the input steps, so its offsets are withheld
+if t_to <= 67u
+  echo "code = $&code"
+  echo "range_err = $&range_err"
+  echo "offset_uv = $&offset_uv"
+  echo "offset_low_uv = $&offset_low_uv"
+  echo "offset_high_uv = $&offset_high_uv"
+else
+  echo "code frozen too late to read its offsets before the input steps"
+end
 
 set wr_singlescale
 set wr_vecnames

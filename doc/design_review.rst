@@ -182,7 +182,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - 28 added calibrations, a longer calibration transient and four more drawn blocks could push CI past 30 minutes on 8 cores.
      - serious
      - The calibration transient's time step limit went from 1 ns to 5 ns, which gave the same figures to five digits at ss_hot. Only the core and the bias, with their hundreds of parallel units, are simulated from merged netlists.
-     - One calibration at ss_hot on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), with every block drawn, before the last Miller and bias-finger changes and with nothing else running: 187 s with a 1 ns limit and the three small blocks merged, 76 s with a 5 ns limit and merged, and 113 s with a 5 ns limit and the small blocks as Magic extracts them. On the final design the same command took 164 s while seven other simulations ran on the machine. In ``make test`` the 40 calibrations took 90 s to 160 s each (119 s on average) with eight in parallel, and the whole CI took 1,137 s on 8 cores with 6,815 s of CPU time, against 598 s in the review's run of the first release.
+     - One calibration at ss_hot on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), with every block drawn, before the last Miller and bias-finger changes and with nothing else running: 187 s with a 1 ns limit and the three small blocks merged, 76 s with a 5 ns limit and merged, and 113 s with a 5 ns limit and the small blocks as Magic extracts them. On the final design the same command took 164 s while seven other simulations ran on the machine. In ``make test`` the 40 calibrations took 90 s to 160 s each (119 s on average) with eight in parallel, and the whole CI took 1,137 s on 8 cores with 6,815 s of CPU time, against 598 s in the review's run of the first release. The final clean-clone run (commit 1e449ae, the same figures) took 1,164 s with 6,965 s of CPU time.
    * - R4.6
      - Lowering the folded nodes alone costs first-stage gain, because the sinks were only about 0.1 V past saturation.
      - serious

@@ -179,7 +179,7 @@ Each command builds what it needs from source on a fresh machine.
 | `make crossings` | the shortest bench of each block at the crossings of the specified ranges (outside CI, about 12 minutes on 2 cores) |
 | `make curves` | the datasheet's curves from `datasheet/coifa_curves.toml` (loop gain, step, PSRR and CMRR, noise estimate, offset before and after trim over 30 samples, drift), plotted into `doc/` (outside CI, about 11 minutes on 2 cores) |
 
-`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 1,137 s (19 minutes) on 8 cores with an empty HOME, on a clean clone of commit b019085 on 2026-12-25, with 6,815 s of CPU time, which puts a 2-core machine at about one hour (not run there). Its last line is SIGNOFF PASS for `signoff/coifa.toml`, after SIGNOFF PASS for each block configuration. The 40 calibrations of the sign-off took 90 s to 160 s each (119 s on average) with eight running at once. The rows took 859 s of the run and the three planted faults of `signoff/coifa.toml` 193 s.
+`.ci/run` installs the distribution packages that the build needs and calls `make test`. The whole CI took 1,164 s (19 minutes) on 8 cores with an empty HOME, on a clean clone of commit 1e449ae on 2026-12-25, with 6,965 s of CPU time, which puts a 2-core machine at about one hour (not run there). Every configuration ended SIGNOFF PASS, the last line being that of `signoff/coifa.toml`. That commit only adds a guard to the calibration testbench to the commit b019085 of the figures above, and every figure of its table of values was the same. The 40 calibrations of the sign-off took 101 s to 145 s each (122 s on average) with eight running at once. The rows took 886 s of the run and the three planted faults of `signoff/coifa.toml` 182 s.
 
 ## Tools
 

@@ -99,12 +99,14 @@ crossings: cosim layout extract
 	done; \
 	exit $$status
 
-# records of the real-number model, kept out of CI: the controller bench's calibration sweep
-# (every quarter-LSB offset of the range, both signs, every gamma0) and the linearity of both DACs
-# from the bit weights of MODEL_PARAMS
+# records of the real-number model, kept out of CI: the controller bench's calibration and re-trim
+# sweeps, the linearity of both DACs from the bit weights of MODEL_PARAMS, and their linearity over
+# RECORD_SAMPLES mismatch samples at tt from the weights bench
 MODEL_PARAMS := tests/cases/model_tt_extracted.params
 RECORDS := doc/records
 RECORD_RUNS := build/records
+RECORD_CONFIG := datasheet/coifa_records.toml
+RECORD_SAMPLES := 30
 
 model-records:
 	rm -rf $(RECORD_RUNS)
@@ -112,14 +114,22 @@ model-records:
 	$(MAKE) -s -C rtl bench BENCH_ARGS=+record=$(CURDIR)/$(RECORD_RUNS) >$(RECORD_RUNS)/bench.log
 	@grep -q '^failures = ' $(RECORD_RUNS)/bench.log || { cat $(RECORD_RUNS)/bench.log; echo "the bench did not finish"; exit 1; }
 	{ echo "# made by make model-records, the output of make -C rtl bench"; \
-	  grep -E '^(sweep|miss|cases|failures) ' $(RECORD_RUNS)/bench.log; } >$(RECORDS)/controller_bench.txt
-	for name in calibration_sweep calibration_cycles calibration_misses; do \
+	  grep -E '^(sweep|miss|cases|retrim_cases|retrim_misses|retrim_reach_lsb|failures) ' $(RECORD_RUNS)/bench.log; } \
+	  >$(RECORDS)/controller_bench.txt
+	for name in calibration_sweep calibration_cycles calibration_misses retrim_sweep; do \
 	  { echo "# made by make model-records from the sweep of make -C rtl bench"; cat $(RECORD_RUNS)/$$name.csv; } \
 	    >$(RECORDS)/$$name.csv || exit 1; \
 	done
-	$(PYTHON) model/dac_linearity.py $(MODEL_PARAMS) $(RECORDS)/dac_linearity.csv $(RECORDS)/dac_linearity_summary.csv \
-	  --command "make model-records"
-	@cat $(RECORDS)/controller_bench.txt $(RECORDS)/dac_linearity_summary.csv
+	$(PYTHON) model/dac_linearity.py params $(MODEL_PARAMS) $(RECORDS)/dac_linearity.csv \
+	  $(RECORDS)/dac_linearity_summary.csv --command "make model-records"
+	$(SIGNOFF) sim $(RECORD_CONFIG) weights --corner tt --samples $(RECORD_SAMPLES) -j 2 \
+	  --out $(RECORD_RUNS)/weights >$(RECORD_RUNS)/weights.log 2>&1 || { cat $(RECORD_RUNS)/weights.log; exit 1; }
+	$(PYTHON) model/dac_linearity.py samples $(RECORD_RUNS)/weights $(RECORD_SAMPLES) $(RECORD_RUNS)/dac_samples \
+	  --command "make model-records" >$(RECORD_RUNS)/dac_worst.txt
+	cp $(RECORD_RUNS)/dac_samples/dac_linearity_samples.csv $(RECORDS)/dac_linearity_samples.csv
+	{ echo "# made by make model-records from $(RECORD_SAMPLES) mismatch samples of the weights bench at tt"; \
+	  cat $(RECORD_RUNS)/dac_worst.txt; } >$(RECORDS)/dac_linearity_worst.txt
+	@cat $(RECORDS)/controller_bench.txt $(RECORDS)/dac_linearity_summary.csv $(RECORDS)/dac_linearity_worst.txt
 
 # the controller through the stock OpenROAD flow, into build/flow
 flow:
@@ -138,12 +148,14 @@ curves: $(VENV)/bin/python layout extract
 	$(SIGNOFF) sim $(CURVES) noise --corner tt,ss_hot,ff_hot -j 2 --out $(CURVE_RUNS)/noise
 	$(SIGNOFF) sim $(CURVES) drift --corner tt --out $(CURVE_RUNS)/drift_nominal
 	$(SIGNOFF) sim $(CURVES) drift --corner tt --samples 30 -j 2 --out $(CURVE_RUNS)/drift
+	$(SIGNOFF) sim $(CURVES) retrim_drift --corner tt --samples 30 -j 2 --out $(CURVE_RUNS)/retrim_drift
 	$(PLOT_CURVES) loop $(CURVE_RUNS) doc/loop_gain.png --corners ff_hot,ss_hot,ss_cold
 	$(PLOT_CURVES) step $(CURVE_RUNS) doc/step_response.png --corners tt,ss_hot,ff_hot
 	$(PLOT_CURVES) rejection $(CURVE_RUNS) doc/rejection.png --corners tt,ss_cold,ff_hot
 	$(PLOT_CURVES) noise $(CURVE_RUNS) doc/noise.png --corners tt,ss_hot,ff_hot
 	$(PLOT_CURVES) offsets $(CURVE_RUNS) doc/offset_trim.png --samples 30
 	$(PLOT_CURVES) drift $(CURVE_RUNS) doc/drift.png --corners drift_nominal/tt,tt_sample_1,tt_sample_2
+	$(PLOT_CURVES) retrim $(CURVE_RUNS) doc/retrim_drift.png --samples 30
 
 clean:
 	rm -rf build

@@ -18,11 +18,13 @@ vstart start 0 {vdd}
 vgamma2 gamma2 0 {vdd}
 vgamma1 gamma1 0 0
 vgamma0 gamma0 0 {vdd}
+* retrim, load, period and code_in low: a power-up calibration with no stored code and no timer
+vlow low 0 0
 
 * controller
-abits [clk rst_n start gamma2 gamma1 gamma0 comp] [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp] tobits
+abits [clk rst_n start gamma2 gamma1 gamma0 comp low] [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp dlow] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-actrl [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp] [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] ctrl
+actrl [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow] [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/rtl/coifa_ctrl_cosim.so" delay=100p
 alevels [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] [c_cal c_hold c_strobe c_trimp7 c_trimp6 c_trimp5 c_trimp4 c_trimp3 c_trimp2 c_trimp1 c_trimp0 c_trimn7 c_trimn6 c_trimn5 c_trimn4 c_trimn3 c_trimn2 c_trimn1 c_trimn0 code8 code7 code6 code5 code4 code3 code2 code1 code0 done range_err] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p

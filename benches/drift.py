@@ -3,8 +3,9 @@
 import math
 import os
 import re
-import subprocess
 import sys
+
+from ngspice_run import BenchError, run
 
 FULL_SCALE = 255
 TRIM_TEMP = 27
@@ -13,17 +14,7 @@ SWEEP = tuple(range(-40, 106, 5))
 # a repeated op at the held code must give the search's value, or the draws have moved
 REPEAT_TOLERANCE = 1e-7
 
-# ngspice exits with 0 after most errors, so its log is searched as well
-FAILURES = re.compile(
-    r"error|abort|fatal|timestep too small|singular|no convergence|stepping failed"
-    r"|not available|no such vector|unknown|cannot|can't",
-    re.IGNORECASE,
-)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(Exception):
-    pass
 
 
 def bits(code):
@@ -73,22 +64,6 @@ def drift(offset_trim, offsets, trim_temp=TRIM_TEMP, sweep=SWEEP):
     return worst
 
 
-def check_log(text, name):
-    for line in text.splitlines():
-        if FAILURES.search(line):
-            raise BenchError(f"{name}: {line.strip()}")
-
-
-def read_offset(text, name):
-    found = re.findall(rf"^offset = ({NUMBER})\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{name}: {len(found)} offset lines, expected one")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{name}: offset {found[0]}")
-    return value
-
-
 def read_sweep(text, name, sweep=SWEEP):
     offsets = {}
     rows = [line.split() for line in text.splitlines() if line.strip()]
@@ -134,25 +109,6 @@ def deck(code, control, header, netlist, root):
     return "\n".join(lines)
 
 
-def run_ngspice(text, name, directory, command=("ngspice", "-b")):
-    path = os.path.join(directory, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    try:
-        result = subprocess.run(
-            [*command, path], cwd=directory, capture_output=True, text=True, timeout=600
-        )
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{name}: {error}") from error
-    log = result.stdout + result.stderr
-    with open(os.path.join(directory, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit status {result.returncode}")
-    check_log(log, name)
-    return log
-
-
 TRIM_CONTROL = [
     f"dc temp {TRIM_TEMP} {TRIM_TEMP} 1",
     "let offset = v(out) - v(inp)",
@@ -166,6 +122,17 @@ SWEEP_CONTROL = TRIM_CONTROL + [
 ]
 
 
+def trim_search(header, netlist, root, directory):
+    """The signed code nearest the null at 27 C, and every searched code's offset."""
+
+    def measure(code):
+        name = f"trim_{'p' if code >= 0 else 'n'}{abs(code)}"
+        _, figures = run(deck(code, TRIM_CONTROL, header, netlist, root), name, directory, figures=("offset",))
+        return figures["offset"]
+
+    return search(measure)
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -176,15 +143,10 @@ def main():
         return 1
     root = os.getcwd()
 
-    def measure(code):
-        name = f"trim_{'p' if code >= 0 else 'n'}{abs(code)}"
-        log = run_ngspice(deck(code, TRIM_CONTROL, header, netlist, root), name, directory)
-        return read_offset(log, name)
-
     try:
-        code, searched = search(measure)
-        log = run_ngspice(deck(code, SWEEP_CONTROL, header, netlist, root), "sweep", directory)
-        offset_trim = read_offset(log, "sweep")
+        code, searched = trim_search(header, netlist, root, directory)
+        _, figures = run(deck(code, SWEEP_CONTROL, header, netlist, root), "sweep", directory, figures=("offset",))
+        offset_trim = figures["offset"]
         if abs(offset_trim - searched[code]) > REPEAT_TOLERANCE:
             raise BenchError(
                 f"held code {code} gives {offset_trim:.6e} V at {TRIM_TEMP} C, the search {searched[code]:.6e} V"

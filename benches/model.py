@@ -8,6 +8,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ngspice_run import BenchError, read_figures, run  # noqa: E402
+from retrim import retrim_run  # noqa: E402
+
 ROOT = os.getcwd()
 VCM = 0.45
 BITS = 8
@@ -17,34 +21,15 @@ RELEASE_S = 7.5 / CLOCK_HZ
 COMPARATOR_STEP_V = 200e-6
 COMPARATOR_SPAN_V = 4e-3
 RUNNER = os.path.join(ROOT, "build", "model", "coifa_model_run")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+MODEL_TIMEOUT_S = 60
+RUNNER_FIGURES = ("code", "cycles", "done", "range_err")
+RETRIM_OFFSET = 6
 
-
-class BenchError(Exception):
-    pass
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return values
-
-
-def need(values, names, where):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{where}: no figure {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise BenchError(f"{where}: {', '.join(bad)} is not a number")
-    return [values[name] for name in names]
+# The release is fitted only while the output stays between 0.35 V and vdd - 0.3 V. A dc sweep of the
+# output stage alone at tt, ss_cold, ss_hot and ff_hot keeps its gain within 15% of the gain at 0.45 V
+# there, and a saturated excursion would otherwise pass as a low release gain.
+OUTPUT_FLOOR_V = 0.35
+OUTPUT_HEADROOM_V = 0.3
 
 
 # parameter extraction
@@ -85,15 +70,32 @@ def code_offset(code, zero, weights_p, weights_n):
     return zero + sum(weights[k] for k in range(BITS) if magnitude >> k & 1)
 
 
-def release_fit(offsets, excursions):
+def linear_range(vdd):
+    """Lowest and highest excursion about vcm that the release fit accepts."""
+    return OUTPUT_FLOOR_V - VCM, vdd - OUTPUT_HEADROOM_V - VCM
+
+
+def release_fit(offsets, excursions, vdd):
     """Gain and offset of the release from two codes: excursion = (offset + r) * (1 + G)."""
     (offset_low, offset_high), (excursion_low, excursion_high) = offsets, excursions
+    lowest, highest = linear_range(vdd)
+    for excursion in excursions:
+        if not lowest <= excursion <= highest:
+            raise BenchError(f"release run: output {VCM + excursion:.3f} V is outside the linear range "
+                             f"{VCM + lowest:.2f} V to {VCM + highest:.2f} V")
     if offset_high == offset_low:
         raise BenchError("release run: both codes gave one offset")
     gain = (excursion_high - excursion_low) / (offset_high - offset_low) - 1
     if gain <= 0:
         raise BenchError(f"release run: gain {gain:.3g} is not positive")
     return gain, excursion_low / (1 + gain) - offset_low
+
+
+def retrim_start(code):
+    """The code a re-trim starts from: RETRIM_OFFSET codes toward zero, and up from zero itself."""
+    if abs(code) > FULL_SCALE:
+        raise BenchError(f"code {code} is outside -{FULL_SCALE}..{FULL_SCALE}")
+    return code - RETRIM_OFFSET if code > 0 else code + RETRIM_OFFSET
 
 
 def ugf_from_release(gain, dc_gain, seconds):
@@ -219,74 +221,73 @@ def adapted_deck(path, title):
             if target.endswith("coifa.spice"):
                 continue
             line = f".include {os.path.join(ROOT, 'benches', target)}"
+        # ngspice prints every measure's name, and the runner voids a log with "error" on any line
+        line = re.sub(r"\berror_flag\b", "range_flag", line)
         lines.append(line.replace("$ROOT", ROOT))
     return lines
 
 
 # runs
 
-def simulate(name, lines):
-    deck = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
-    log = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=os.environ["SIGNOFF_DIR"],
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*(error|Error)\b", output, re.M):
-        raise BenchError(f"{name}: ngspice failed, see {log}")
-    return figures(output)
+def simulate(name, lines, names, timeout):
+    _, values = run("\n".join(lines) + "\n", name, os.environ["SIGNOFF_DIR"], figures=names, timeout=timeout)
+    return [values[figure] for figure in names]
 
 
-def run_model(parameters):
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "model.params")
+def run_model(parameters, name="model", arguments=()):
+    """The runner on a parameter file of its own; its output and errors go to NAME.log."""
+    directory = os.environ["SIGNOFF_DIR"]
+    path = os.path.join(directory, f"{name}.params")
     with open(path, "w") as handle:
-        for name, value in parameters.items():
-            handle.write(f"{name} {value:.9g}\n")
+        for parameter, value in parameters.items():
+            handle.write(f"{parameter} {value:.9g}\n")
     if not os.access(RUNNER, os.X_OK):
         raise BenchError(f"no model runner at {RUNNER} (make -C model)")
-    result = subprocess.run([RUNNER, f"+params={path}"], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, cwd=os.environ["SIGNOFF_DIR"])
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], "model.log"), "w") as handle:
+    try:
+        result = subprocess.run([RUNNER, f"+params={path}", *arguments], capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, cwd=directory, timeout=MODEL_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: no end after {MODEL_TIMEOUT_S} s") from None
+    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError("model run failed, see model.log")
-    return need(figures(result.stdout), ["code", "cycles", "done", "range_err"], "model run")
+        raise BenchError(f"{name}: runner exit status {result.returncode}, see {name}.log")
+    values = read_figures(result.stdout, RUNNER_FIGURES, name)
+    return [values[figure] for figure in RUNNER_FIGURES]
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # trim bits
-    values = simulate("weights", weights_deck())
-    zero = need(values, ["offset_zero"], "weights")[0]
-    weights_p = bit_weights(need(values, [f"offset_p{k}" for k in range(BITS)], "weights"), zero)
-    weights_n = bit_weights(need(values, [f"offset_n{k}" for k in range(BITS)], "weights"), zero)
+    offset_names = ["offset_zero"] + [f"offset_{side}{k}" for side in "pn" for k in range(BITS)]
+    offsets = dict(zip(offset_names, simulate("weights", weights_deck(), offset_names, 300)))
+    zero = offsets["offset_zero"]
+    weights_p = bit_weights([offsets[f"offset_p{k}"] for k in range(BITS)], zero)
+    weights_n = bit_weights([offsets[f"offset_n{k}"] for k in range(BITS)], zero)
     lsb_p, lsb_n = lsb(weights_p), lsb(weights_n)
     if not (sum(weights_p) < 0 < sum(weights_n)):
         raise BenchError("a trimp code must pull the offset down and a trimn code up")
     dnl = carry_dnl(weights_p) + carry_dnl(weights_n)
 
     # open-loop gain of the follower
-    loop = simulate("loop", adapted_deck(os.path.join(ROOT, "benches", "loop.sp"),
-                                         "coifa model bench, follower loop gain"))
-    dc_gain = 10 ** (need(loop, ["gain_db"], "loop")[0] / 20)
+    loop_deck = adapted_deck(os.path.join(ROOT, "benches", "loop.sp"), "coifa model bench, follower loop gain")
+    dc_gain = 10 ** (simulate("loop", loop_deck, ["gain_db"], 300)[0] / 20)
 
     # release about the null, one code each side of it
     guess = null_code(zero, weights_p, weights_n)
     low, high = max(guess - 4, -FULL_SCALE), min(guess + 4, FULL_SCALE)
-    runs = [need(simulate(f"release_{name}", release_deck(code)), ["offset", "excursion"], f"release at {code}")
+    runs = [simulate(f"release_{name}", release_deck(code), ["offset", "excursion"], 300)
             for name, code in (("low", low), ("high", high))]
-    gain, release_offset = release_fit([run[0] for run in runs], [run[1] for run in runs])
+    gain, release_offset = release_fit([run[0] for run in runs], [run[1] for run in runs], vdd)
     ugf = ugf_from_release(gain, dc_gain, RELEASE_S)
 
     # comparator
     lines, levels = comparator_deck()
-    values = simulate("comparator", lines)
-    supply = need(values, ["supply"], "comparator")[0]
-    decisions = [level > supply / 2 for level in need(values, [f"comp{i}" for i in range(len(levels))], "comparator")]
+    comp_names = [f"comp{i}" for i in range(len(levels))]
+    values = simulate("comparator", lines, comp_names + ["supply"], 300)
+    supply = values[-1]
+    decisions = [level > supply / 2 for level in values[:-1]]
     half = len(levels) // 2
     comp_offset = (comparator_threshold(levels[:half], decisions[:half])
                    + comparator_threshold(levels[half:], decisions[half:])) / 2
@@ -299,9 +300,16 @@ def main():
     model_code, model_cycles, model_done, _ = run_model(parameters)
 
     # transistors
-    calibration = simulate("calibration", adapted_deck(os.path.join(ROOT, "benches", "calibration.sp"),
-                                                       "coifa model bench, transistor calibration"))
-    code, cycles, offset = need(calibration, ["code", "cycles", "offset_uv"], "calibration")
+    calibration = adapted_deck(os.path.join(ROOT, "benches", "calibration.sp"),
+                               "coifa model bench, transistor calibration")
+    code, cycles, offset = simulate("calibration", calibration, ["code", "cycles", "offset_uv"], 900)
+
+    # re-trim of both from the transistors' code moved toward zero
+    loaded = retrim_start(int(code))
+    retrim_model_code, retrim_model_cycles, retrim_model_done, _ = run_model(
+        parameters, "model_retrim", (f"+load={loaded}", "+retrim"))
+    retrim = retrim_run(loaded, float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
+                        os.environ["SIGNOFF_NETLIST"], ROOT, os.environ["SIGNOFF_DIR"])
 
     print(f"offset_zero_uv = {zero * 1e6:.3f}")
     for k in range(BITS):
@@ -324,7 +332,13 @@ def main():
     print(f"transistor_cycles = {cycles:.0f}")
     print(f"transistor_offset_uv = {offset:.3f}")
     print(f"code_error = {abs(model_code - code):.0f}")
-    if model_done != 1:
+    print(f"retrim_loaded_code = {loaded}")
+    print(f"retrim_model_code = {retrim_model_code:.0f}")
+    print(f"retrim_model_cycles = {retrim_model_cycles:.0f}")
+    print(f"retrim_transistor_code = {retrim['code']}")
+    print(f"retrim_transistor_cycles = {retrim['retrim_cycles']}")
+    print(f"retrim_code_error = {abs(retrim_model_code - retrim['code']):.0f}")
+    if model_done != 1 or retrim_model_done != 1:
         raise BenchError("the model never froze its code")
 
 

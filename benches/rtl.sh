@@ -4,11 +4,14 @@ set -u
 dir=${SIGNOFF_DIR:-.}
 status=0
 
+run() {
+    make -s -C rtl "$1" >"$dir/$1.log" 2>&1
+}
+
 # a part that prints no figure has not run, whatever make returned
 figure() {
-    part=$1 name=$2
-    make -s -C rtl "$part" >"$dir/$part.log" 2>&1
-    line=$(grep -E "^$name = [0-9]+\$" "$dir/$part.log" | tail -n 1)
+    part=$1 name=$2 number=${3:-'[0-9]+'}
+    line=$(grep -E "^$name = $number\$" "$dir/$part.log" | tail -n 1)
     if [ -z "$line" ]; then
         echo "rtl: make -C rtl $part printed no $name (see $dir/$part.log)" >&2
         tail -n 20 "$dir/$part.log" >&2
@@ -18,6 +21,11 @@ figure() {
     fi
 }
 
+run bench
 figure bench failures
+figure bench retrim_cases
+figure bench retrim_misses
+figure bench retrim_reach_lsb '[0-9]+\.[0-9]+'
+run reset
 figure reset unknown_outputs
 exit $status

@@ -14,7 +14,7 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # ports
-set inputs [get_ports {rst_n start gamma0[*]}]
+set inputs [get_ports {rst_n start gamma0[*] retrim load period[*] code_in[*]}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
@@ -22,8 +22,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # each output drives a kit-cell gate in the analog blocks, taken as 20 fF with its wire
 set_load 0.02 $outputs
 
-# rst_n, start and gamma0 are taken as launched on clk by logic outside the controller, which keeps
-# a fifth of the period. The min of 0 keeps a hold or removal check on each of them.
+# the control inputs are taken as launched on clk by logic outside the controller, which keeps a
+# fifth of the period, although start, retrim and load also pass a synchroniser. The min of 0 keeps
+# a hold or removal check on each of them.
 set_input_delay -clock clk -max $budget $inputs
 set_input_delay -clock clk -min 0 $inputs
 

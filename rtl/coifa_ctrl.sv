@@ -4,6 +4,10 @@ module coifa_ctrl (
     input  logic       start,
     input  logic [2:0] gamma0,
     input  logic       comp,
+    input  logic       retrim,
+    input  logic       load,
+    input  logic [3:0] period,
+    input  logic [8:0] code_in,
     output logic       cal,
     output logic       hold,
     output logic       strobe,
@@ -19,6 +23,9 @@ module coifa_ctrl (
   localparam int STEP_LIMIT = 27;
   localparam int FINE_STEPS = 4;
   localparam int FULL_STEPS = 4;
+  localparam int TIMER_BITS = 25;
+  localparam int TIMER_SHIFT = 9;
+  localparam logic [2:0] RETRIM_SHIFT = 3'd1;
   localparam logic [2:0] GAMMA_FLOOR = 3'd4;
   localparam logic signed [9:0] FULL_SCALE = 10'sd255;
 
@@ -39,29 +46,79 @@ module coifa_ctrl (
 
   assign start_rise = start_sync[1] && !start_seen;
 
-  // power-up wait
-  logic       waiting;
-  logic [5:0] wait_count;
-  logic       pending;
-  logic       launch;
+  // retrim synchroniser and edge, load synchroniser; a stored code is copied while load is high
+  logic [1:0] retrim_sync;
+  logic       retrim_seen;
+  logic       retrim_rise;
+  logic [1:0] load_sync;
+  logic       load_held;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      waiting    <= 1'b1;
-      wait_count <= '0;
-      pending    <= 1'b0;
+      retrim_sync <= '0;
+      retrim_seen <= 1'b0;
+      load_sync   <= '0;
+    end else begin
+      retrim_sync <= {retrim_sync[0], retrim};
+      retrim_seen <= retrim_sync[1];
+      load_sync   <= {load_sync[0], load};
+    end
+
+  assign retrim_rise = retrim_sync[1] && !retrim_seen;
+  assign load_held   = load_sync[1];
+
+  // re-trim timer: with period k > 0 it expires 2^(k+9) clocks after done rose or a code was loaded,
+  // and it runs only while done is high and no calibration runs
+  logic [TIMER_BITS-1:0] timer;
+  logic [TIMER_BITS-1:0] timer_last;
+  logic                  timer_due;
+  logic                  retrim_event;
+
+  assign timer_last   = (TIMER_BITS'(1) << (5'(period) + 5'(TIMER_SHIFT))) - TIMER_BITS'(1);
+  assign timer_due    = period != 4'd0 && done && !cal && timer >= timer_last;
+  assign retrim_event = retrim_rise || timer_due;
+
+  // power-up wait
+  logic       waiting;
+  logic [5:0] wait_count;
+  logic       wait_end;
+  logic       pending;
+  logic       retrim_pending;
+  logic       launch;
+  logic       launch_retrim;
+
+  assign wait_end = waiting && wait_count == 6'(WAIT_CLOCKS - 1);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      waiting        <= 1'b1;
+      wait_count     <= '0;
+      pending        <= 1'b0;
+      retrim_pending <= 1'b0;
     end else if (waiting) begin
       wait_count <= wait_count + 6'd1;
-      if (wait_count == 6'(WAIT_CLOCKS - 1))
+      if (wait_end)
         waiting <= 1'b0;
       if (start_rise)
         pending <= 1'b1;
+      if (retrim_event)
+        retrim_pending <= 1'b1;
     end
 
   // an edge seen during the wait is kept until the wait ends, and an edge while cal is high is ignored
-  // to keep a glitch from restarting a calibration
-  assign launch = !cal && (waiting ? wait_count == 6'(WAIT_CLOCKS - 1) && (pending || start_rise)
-                                   : start_rise);
+  // to keep a glitch from restarting a calibration; a start beats a re-trim on the same clock, and a
+  // re-trim needs done, which a finished calibration or a load sets
+  assign launch        = !cal && (waiting ? wait_end && (pending || start_rise) : start_rise);
+  assign launch_retrim = !cal && !launch && done
+                         && (waiting ? wait_end && (retrim_pending || retrim_event) : retrim_event);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      timer <= '0;
+    else if (!done || cal || load_held || timer_due || launch || launch_retrim)
+      timer <= '0;
+    else if (timer != '1)
+      timer <= timer + TIMER_BITS'(1);
 
   // step decision
   logic               settling;
@@ -109,6 +166,11 @@ module coifa_ctrl (
   assign stuck      = next_full == 3'(FULL_STEPS);
   assign expired    = next_steps == 5'(STEP_LIMIT);
 
+  // the stored sign-magnitude code as a weight; a negative zero is zero
+  logic signed [9:0] stored;
+
+  assign stored = code_in[8] ? -$signed({2'b00, code_in[7:0]}) : $signed({2'b00, code_in[7:0]});
+
   // sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -125,19 +187,25 @@ module coifa_ctrl (
       weight     <= '0;
       done       <= 1'b0;
       range_err  <= 1'b0;
-    end else if (launch) begin
+    end else if (launch || launch_retrim) begin
       cal        <= 1'b1;
       hold       <= 1'b1;  // high through the settling clock and clock 0 of the first step
       settling   <= 1'b1;
       phase      <= '0;
-      shift      <= gamma0 < GAMMA_FLOOR ? GAMMA_FLOOR : gamma0;
+      // a calibration starts from zero with the step of gamma0, a re-trim from the present code with 2 LSB
+      shift      <= launch ? (gamma0 < GAMMA_FLOOR ? GAMMA_FLOOR : gamma0) : RETRIM_SHIFT;
       decided    <= 1'b0;
       steps      <= '0;
       fine_steps <= '0;
       full_steps <= '0;
-      weight     <= '0;
+      if (launch)
+        weight <= '0;
       done       <= 1'b0;
       range_err  <= 1'b0;
+    end else if (!cal && load_held) begin
+      weight    <= stored;
+      done      <= 1'b1;
+      range_err <= 1'b0;
     end else if (cal) begin
       if (settling) begin
         settling <= 1'b0;

@@ -15,6 +15,10 @@ module coifa_ctrl_bench;
   logic       rst_n = 1'b0;
   logic       start = 1'b1;
   logic [2:0] gamma0 = 3'd5;
+  logic       retrim = 1'b0;
+  logic       load = 1'b0;
+  logic [3:0] period = 4'd0;
+  logic [8:0] code_in = 9'd0;
   real        vdd = 1.8;
   real        offset_v = 0.0;
   real        weight_p[8];
@@ -69,6 +73,8 @@ module coifa_ctrl_bench;
   typedef struct {
     int cal_clock;
     int first_code;
+    int start_code;
+    int first_move;
     int done_clock;
     int code;
     int cycles;
@@ -84,6 +90,8 @@ module coifa_ctrl_bench;
     result_t result;
     result.cal_clock  = -1;
     result.first_code = 0;
+    result.start_code = 0;
+    result.first_move = 0;
     result.done_clock = -1;
     result.code       = 0;
     result.cycles     = -1;
@@ -93,10 +101,15 @@ module coifa_ctrl_bench;
   endfunction
 
   function automatic void observe(inout result_t result, input int clock);
-    if (cal && result.cal_clock < 0)
-      result.cal_clock = clock;
+    if (cal && result.cal_clock < 0) begin
+      result.cal_clock  = clock;
+      result.start_code = signed_code();
+      result.first_move = result.start_code;
+    end
     if (result.cal_clock >= 0 && result.first_code == 0)
       result.first_code = signed_code();
+    if (result.cal_clock >= 0 && result.first_move == result.start_code)
+      result.first_move = signed_code();
     if (done && result.done_clock < 0 && result.cal_clock >= 0) begin
       result.done_clock = clock;
       result.cycles     = clock - result.cal_clock;
@@ -496,19 +509,490 @@ module coifa_ctrl_bench;
     start = 1'b1;
   endtask
 
+  // re-trim from a loaded code
+  localparam int RETRIM_CLOCKS = 100;
+  localparam int DRIFT_QUARTERS = 24;
+  localparam int CHANGE_QUARTERS = 64;
+  localparam int CHANGES = 2 * CHANGE_QUARTERS + 1;
+  localparam logic [8:0] NEGATIVE_ZERO = 9'h100;
+
+  function automatic logic [8:0] sign_magnitude(int value);
+    return value < 0 ? {1'b1, 8'(-value)} : {1'b0, 8'(value)};
+  endfunction
+
+  // a change of start, retrim or load in the low phase
+  task automatic tick_with(logic start_value, logic retrim_value, logic load_value);
+    clk = 1'b1;
+    #HALF_PERIOD;
+    clk = 1'b0;
+    #(HALF_PERIOD / 2);
+    start  = start_value;
+    retrim = retrim_value;
+    load   = load_value;
+    #(HALF_PERIOD / 2);
+  endtask
+
+  // load is held over four edges, one more than its synchroniser needs, and is low again at the end
+  task automatic load_code(logic [8:0] value);
+    code_in = value;
+    tick_with(start, retrim, 1'b1);
+    repeat (3) tick();
+    tick_with(start, retrim, 1'b0);
+    repeat (2) tick();
+  endtask
+
+  // start low, past the power-up wait
+  task automatic reset_idle();
+    start = 1'b0;
+    reset_controller();
+    repeat (WAIT_CLOCKS) tick();
+  endtask
+
+  // clocks count from the first edge after retrim rises at the pin, and retrim falls after the fourth
+  task automatic run_retrim(output result_t result);
+    tick_with(start, 1'b1, load);
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == 4)
+        tick_with(start, 1'b0, load);
+      else
+        tick();
+      observe(result, clock);
+    end
+  endtask
+
+  function automatic bit loaded(int value);
+    return signed_code() == value && done && !range_err && !cal;
+  endfunction
+
+  // a null past full scale must end there with range_err, whatever the clocks
+  function automatic string retrim_problem(result_t result, real null_code);
+    if (null_code > 255.0 || null_code < -255.0) begin
+      if (!result.done || !result.range_err || result.code != (null_code > 0.0 ? 255 : -255))
+        return $sformatf("not held at full scale, %s", describe(result));
+      return "";
+    end
+    if (!result.done || result.done_clock < 0)
+      return $sformatf("no done, %s", describe(result));
+    if (result.range_err)
+      return $sformatf("range_err raised, %s", describe(result));
+    if (distance(result.code, null_code) > 1.0)
+      return $sformatf("code %0d is more than 1 LSB from the null %.2f", result.code, null_code);
+    if (result.done_clock > RETRIM_CLOCKS)
+      return $sformatf("done on edge %0d after retrim, above %0d", result.done_clock, RETRIM_CLOCKS);
+    return "";
+  endfunction
+
+  int  retrim_cases = 0;
+  int  retrim_misses = 0;
+  real retrim_reach = CHANGE_QUARTERS / 4.0;
+  int  retrim_sweep_file;
+  int  retrim_misses_file;
+
+  // every loaded code against every change of the null up to 16 LSB; only a miss within the
+  // drift of 6 LSB counts as a failure, and the misses beyond it are counted and recorded
+  task automatic retrim_sweep();
+    result_t result;
+    real     change;
+    real     null_code;
+    string   problem;
+    int      misses[CHANGES];
+    int      longest[CHANGES];
+    int      longest_full[CHANGES];
+
+    for (int index = 0; index < CHANGES; index++) begin
+      misses[index]       = 0;
+      longest[index]      = 0;
+      longest_full[index] = 0;
+    end
+
+    for (int present = -255; present <= 255; present++) begin
+      reset_idle();
+      for (int index = 0; index < CHANGES; index++) begin
+        change    = (index - CHANGE_QUARTERS) / 4.0;
+        null_code = present + change;
+        offset_v  = null_code * LSB;
+        load_code(sign_magnitude(present));
+        if (!loaded(present)) begin
+          problem = $sformatf("load gave code %0d, done %0d, range_err %0d", signed_code(), done, range_err);
+          result  = empty_result();
+        end else begin
+          run_retrim(result);
+          problem = retrim_problem(result, null_code);
+        end
+        retrim_cases++;
+
+        if (problem != "") begin
+          retrim_misses++;
+          misses[index]++;
+          if (change < retrim_reach && -change < retrim_reach)
+            retrim_reach = change < 0.0 ? -change : change;
+          if (index >= CHANGE_QUARTERS - DRIFT_QUARTERS && index <= CHANGE_QUARTERS + DRIFT_QUARTERS) begin
+            $display("miss re-trim from %0d, change %.2f LSB: %s", present, change, problem);
+            failures++;
+          end
+          if (retrim_misses_file != 0)
+            $fdisplay(retrim_misses_file, "%0d,%.2f,%0d,%0d,%0d,%0d", present, change, result.code,
+                      result.done_clock, result.done, result.range_err);
+        end
+
+        if (null_code > 255.0 || null_code < -255.0) begin
+          if (result.done_clock > longest_full[index])
+            longest_full[index] = result.done_clock;
+        end else if (result.done_clock > longest[index]) begin
+          longest[index] = result.done_clock;
+        end
+      end
+    end
+
+    for (int index = 0; index < CHANGES; index++) begin
+      $display("retrim change %.2f LSB: 511 codes, %0d misses, clocks at most %0d in range, %0d at full scale",
+               (index - CHANGE_QUARTERS) / 4.0, misses[index], longest[index], longest_full[index]);
+      if (retrim_sweep_file != 0)
+        $fdisplay(retrim_sweep_file, "%.2f,511,%0d,%0d,%0d", (index - CHANGE_QUARTERS) / 4.0, misses[index],
+                  longest[index], longest_full[index]);
+    end
+  endtask
+
+  task automatic load_then_retrim();
+    result_t result;
+
+    begin_case("load then retrim");
+    reset_idle();
+    offset_v = 43.5 * LSB;
+    load_code(sign_magnitude(40));
+    expect_that(loaded(40), $sformatf("load gave code %0d, done %0d, range_err %0d", signed_code(), done, range_err));
+    run_retrim(result);
+    expect_that(result.cal_clock == 3, $sformatf("cal rose on edge %0d after retrim, expected 3", result.cal_clock));
+    expect_that(result.start_code == 40 && result.first_move == 42,
+                $sformatf("started at %0d and first moved to %0d, expected 40 and 42", result.start_code,
+                          result.first_move));
+    expect_that(retrim_problem(result, 43.5) == "", retrim_problem(result, 43.5));
+    end_case();
+  endtask
+
+  // a load early in the wait sets done, and a retrim edge or a due timer in the wait acts as it ends
+  task automatic retrim_in_wait(bit by_timer);
+    result_t result;
+
+    begin_case(by_timer ? "timer due in the wait after a load" : "retrim edge in the wait after a load");
+    start    = 1'b0;
+    period   = by_timer ? 4'd1 : 4'd0;
+    offset_v = -37.25 * LSB;
+    code_in  = sign_magnitude(-40);
+    reset_controller();
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == 5)
+        tick_with(start, retrim, 1'b1);
+      else if (clock == 10)
+        tick_with(start, retrim, 1'b0);
+      else if (!by_timer && clock == 20)
+        tick_with(start, 1'b1, load);
+      else if (!by_timer && clock == 24)
+        tick_with(start, 1'b0, load);
+      else
+        tick();
+
+      // the shortest period is 1024 clocks, so the timer is set to its last count in the wait
+      if (by_timer && clock == 20)
+        model.controller.timer = 25'd1023;
+
+      observe(result, clock);
+      if (clock == 12)
+        expect_that(loaded(-40), $sformatf("load in the wait gave code %0d, done %0d", signed_code(), done));
+    end
+    expect_that(result.cal_clock == WAIT_CLOCKS,
+                $sformatf("cal rose on edge %0d after release, expected %0d", result.cal_clock, WAIT_CLOCKS));
+    expect_that(result.start_code == -40, $sformatf("re-trim started at %0d, expected -40", result.start_code));
+
+    // clocks from cal rising, as after a retrim edge three clocks before
+    result.done_clock -= result.cal_clock - 3;
+    expect_that(retrim_problem(result, -37.25) == "", retrim_problem(result, -37.25));
+    period = 4'd0;
+    end_case();
+  endtask
+
+  task automatic start_with_retrim();
+    result_t reference;
+    result_t result;
+
+    start = 1'b1;
+    calibrate(150.625, 5, reference);
+
+    begin_case("start and retrim on the same clock");
+    reset_idle();
+    load_code(sign_magnitude(100));
+    expect_that(loaded(100), "load failed");
+    tick_with(1'b1, 1'b1, load);
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == 4)
+        tick_with(start, 1'b0, load);
+      else
+        tick();
+      observe(result, clock);
+    end
+    expect_that(result.cal_clock == 3, $sformatf("cal rose on edge %0d, expected 3", result.cal_clock));
+    expect_that(result.start_code == 0 && result.first_move == first_step(5),
+                $sformatf("started at %0d and first moved to %0d, expected 0 and %0d", result.start_code,
+                          result.first_move, first_step(5)));
+    expect_that(result.code == reference.code && result.cycles == reference.cycles,
+                $sformatf("%s, against code %0d, cycles %0d of a calibration", describe(result), reference.code,
+                          reference.cycles));
+    end_case();
+    start = 1'b1;
+  endtask
+
+  // after a reset nothing runs until start or load
+  task automatic reset_in_retrim();
+    result_t result;
+
+    begin_case("reset in the middle of a re-trim");
+    reset_idle();
+    offset_v = 35.0 * LSB;
+    load_code(sign_magnitude(20));
+    tick_with(start, 1'b1, load);
+    repeat (3) tick();
+    tick_with(start, 1'b0, load);
+    repeat (30) tick();
+    expect_that(cal && !done && signed_code() > 20, "not re-trimming 34 clocks after retrim");
+    clk = 1'b1;
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b0;
+    #1;
+    expect_that(outputs_in_reset(), "outputs not cleared at once by rst_n");
+    #(HALF_PERIOD / 2 - 1);
+    clk = 1'b0;
+    #HALF_PERIOD;
+    reset_controller();
+    for (int clock = 1; clock <= WAIT_CLOCKS + 200; clock++) begin
+      tick();
+      expect_that(outputs_in_reset(), $sformatf("outputs left reset on edge %0d after release", clock));
+      if (case_missed)
+        break;
+    end
+    offset_v = 24.0 * LSB;
+    load_code(sign_magnitude(20));
+    expect_that(loaded(20), "load after the reset failed");
+    run_retrim(result);
+    expect_that(result.start_code == 20, $sformatf("re-trim after the reset started at %0d", result.start_code));
+    expect_that(retrim_problem(result, 24.0) == "", retrim_problem(result, 24.0));
+    end_case();
+  endtask
+
+  task automatic retrim_to_full_scale();
+    result_t result;
+
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      begin_case($sformatf("re-trim from %0d to a null at %0d", sign * 250, sign * 300));
+      reset_idle();
+      offset_v = sign * 300.0 * LSB;
+      load_code(sign_magnitude(sign * 250));
+      run_retrim(result);
+      expect_that(result.done && result.range_err && result.code == sign * 255,
+                  $sformatf("%s, expected code %0d with range_err", describe(result), sign * 255));
+      expect_that(result.done_clock == 4 + 9 * 6, $sformatf("done on edge %0d, expected %0d", result.done_clock,
+                                                              4 + 9 * 6));
+      end_case();
+
+      begin_case($sformatf("re-trim from %0d to a null at %.2f", sign * 255, sign * 255.25));
+      offset_v = sign * 255.25 * LSB;
+      load_code(sign_magnitude(sign * 255));
+      run_retrim(result);
+      expect_that(result.done && result.range_err && result.code == sign * 255,
+                  $sformatf("%s, expected code %0d with range_err", describe(result), sign * 255));
+      expect_that(result.done_clock == 4 + 9 * 4, $sformatf("done on edge %0d, expected %0d (four steps at full scale)",
+                                                              result.done_clock, 4 + 9 * 4));
+      end_case();
+    end
+  endtask
+
+  // clocks from the edge on which done rose to the edge on which cal rose
+  task automatic clocks_to_cal(output int clocks);
+    clocks = -1;
+    for (int clock = 1; clock <= 5000; clock++) begin
+      tick();
+      if (cal) begin
+        clocks = clock;
+        break;
+      end
+    end
+  endtask
+
+  task automatic finish_retrim(output int done_clock);
+    done_clock = -1;
+    for (int clock = 1; clock <= CLOCK_LIMIT; clock++) begin
+      tick();
+      if (done) begin
+        done_clock = clock;
+        break;
+      end
+    end
+  endtask
+
+  task automatic timer_cases();
+    result_t result;
+    int      clocks;
+
+    begin_case("timer at period 1, after a retrim and after its own re-trim");
+    reset_idle();
+    period   = 4'd1;
+    offset_v = 40.25 * LSB;
+    load_code(sign_magnitude(40));
+    run_retrim(result);
+    expect_that(retrim_problem(result, 40.25) == "", retrim_problem(result, 40.25));
+    for (int round = 0; round < 2; round++) begin
+      clocks_to_cal(clocks);
+      expect_that(clocks == 1024, $sformatf("cal rose %0d clocks after done, expected 1024", clocks));
+      expect_that(signed_code() == result.code, $sformatf("timer re-trim started at %0d", signed_code()));
+      finish_retrim(clocks);
+      expect_that(clocks > 0 && distance(signed_code(), 40.25) <= 1.0 && !range_err,
+                  $sformatf("timer re-trim ended at %0d, range_err %0d", signed_code(), range_err));
+    end
+    end_case();
+
+    begin_case("timer at period 2, after a calibration");
+    start    = 1'b0;
+    gamma0   = 3'd5;
+    offset_v = -100.375 * LSB;
+    reset_controller();
+    period = 4'd2;
+    tick_with(1'b1, retrim, load);
+    finish_retrim(clocks);
+    expect_that(clocks > WAIT_CLOCKS && !range_err, "the calibration did not end");
+    clocks_to_cal(clocks);
+    expect_that(clocks == 2048, $sformatf("cal rose %0d clocks after done, expected 2048", clocks));
+    end_case();
+
+    begin_case("timer at period 1, after a load");
+    reset_idle();
+    period   = 4'd1;
+    offset_v = 10.0 * LSB;
+    code_in  = sign_magnitude(10);
+    tick_with(start, retrim, 1'b1);
+    repeat (9) tick();
+    tick_with(start, retrim, 1'b0);
+    clocks_to_cal(clocks);
+    expect_that(clocks == 1026, $sformatf("cal rose %0d clocks after load fell, expected 1026", clocks));
+    finish_retrim(clocks);
+    end_case();
+
+    begin_case("no timer at period 0");
+    period = 4'd0;
+    load_code(sign_magnitude(10));
+    clocks_to_cal(clocks);
+    expect_that(clocks < 0, $sformatf("cal rose %0d clocks after a load", clocks));
+    end_case();
+  endtask
+
+  // load held from clock 20 to 40 of a calibration or re-trim changes nothing
+  task automatic load_while_cal();
+    result_t reference;
+    result_t result;
+
+    start = 1'b1;
+    calibrate(-100.375, 5, reference);
+    begin_case("load during a calibration");
+    offset_v = -100.375 * LSB;
+    code_in  = sign_magnitude(200);
+    reset_controller();
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == WAIT_CLOCKS + 20)
+        tick_with(start, retrim, 1'b1);
+      else if (clock == WAIT_CLOCKS + 40)
+        tick_with(start, retrim, 1'b0);
+      else
+        tick();
+      observe(result, clock);
+    end
+    expect_that(result.code == reference.code && result.cycles == reference.cycles,
+                $sformatf("%s, against code %0d, cycles %0d", describe(result), reference.code, reference.cycles));
+    end_case();
+
+    reset_idle();
+    offset_v = 52.0 * LSB;
+    load_code(sign_magnitude(40));
+    run_retrim(reference);
+    begin_case("load during a re-trim");
+    load_code(sign_magnitude(40));
+    code_in = sign_magnitude(-200);
+    tick_with(start, 1'b1, load);
+    result = empty_result();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == 4)
+        tick_with(start, 1'b0, load);
+      else if (clock == 20)
+        tick_with(start, retrim, 1'b1);
+      else if (clock == 40)
+        tick_with(start, retrim, 1'b0);
+      else
+        tick();
+      observe(result, clock);
+    end
+    expect_that(result.code == reference.code && result.done_clock == reference.done_clock,
+                $sformatf("%s, against code %0d, done on edge %0d", describe(result), reference.code,
+                          reference.done_clock));
+    end_case();
+  endtask
+
+  // a retrim edge in the wait or after it, with done low from the reset
+  task automatic retrim_without_done();
+    begin_case("retrim with done low");
+    start = 1'b0;
+    reset_controller();
+    for (int clock = 1; clock <= WAIT_CLOCKS + 300; clock++) begin
+      if (clock == 20 || clock == WAIT_CLOCKS + 100)
+        tick_with(start, 1'b1, load);
+      else if (clock == 24 || clock == WAIT_CLOCKS + 104)
+        tick_with(start, 1'b0, load);
+      else
+        tick();
+      expect_that(outputs_in_reset(), $sformatf("outputs left reset on edge %0d after release", clock));
+      if (case_missed)
+        break;
+    end
+    end_case();
+  endtask
+
+  task automatic load_negative_zero();
+    result_t result;
+
+    begin_case("load of a negative zero");
+    reset_idle();
+    offset_v = 3.0 * LSB;
+    load_code(NEGATIVE_ZERO);
+    expect_that(code == 9'd0 && trimp == 8'd0 && trimn == 8'd0 && done && !range_err,
+                $sformatf("code %b, trimp %0d, trimn %0d, done %0d", code, trimp, trimn, done));
+    run_retrim(result);
+    expect_that(result.start_code == 0 && result.first_move == 2,
+                $sformatf("started at %0d and first moved to %0d, expected 0 and 2", result.start_code,
+                          result.first_move));
+    expect_that(retrim_problem(result, 3.0) == "", retrim_problem(result, 3.0));
+    end_case();
+  endtask
+
   initial begin
-    summary_file   = 0;
-    histogram_file = 0;
-    misses_file    = 0;
+    summary_file       = 0;
+    histogram_file     = 0;
+    misses_file        = 0;
+    retrim_sweep_file  = 0;
+    retrim_misses_file = 0;
     if ($value$plusargs("record=%s", record_folder)) begin
-      summary_file   = $fopen({record_folder, "/calibration_sweep.csv"}, "w");
-      histogram_file = $fopen({record_folder, "/calibration_cycles.csv"}, "w");
-      misses_file    = $fopen({record_folder, "/calibration_misses.csv"}, "w");
-      if (summary_file == 0 || histogram_file == 0 || misses_file == 0)
+      summary_file       = $fopen({record_folder, "/calibration_sweep.csv"}, "w");
+      histogram_file     = $fopen({record_folder, "/calibration_cycles.csv"}, "w");
+      misses_file        = $fopen({record_folder, "/calibration_misses.csv"}, "w");
+      retrim_sweep_file  = $fopen({record_folder, "/retrim_sweep.csv"}, "w");
+      retrim_misses_file = $fopen({record_folder, "/retrim_misses.csv"}, "w");
+      if (summary_file == 0 || histogram_file == 0 || misses_file == 0 || retrim_sweep_file == 0
+          || retrim_misses_file == 0)
         $fatal(1, "cannot write the records in %s", record_folder);
       $fdisplay(summary_file, "gamma0,offsets,misses,max_cycles,max_code_error_lsb");
       $fdisplay(histogram_file, "gamma0,cycles,offsets");
       $fdisplay(misses_file, "gamma0,offset_lsb,code,cycles,done,range_err");
+      $fdisplay(retrim_sweep_file, "change_lsb,codes,misses,max_clocks_in_range,max_clocks_full_scale");
+      $fdisplay(retrim_misses_file, "present_code,change_lsb,code,clocks,done,range_err");
     end
 
     typical_amplifier();
@@ -520,13 +1004,29 @@ module coifa_ctrl_bench;
     out_of_range();
     reset_cases();
     start_cases();
+    load_then_retrim();
+    retrim_in_wait(1'b0);
+    retrim_in_wait(1'b1);
+    start_with_retrim();
+    reset_in_retrim();
+    retrim_to_full_scale();
+    timer_cases();
+    load_while_cal();
+    retrim_without_done();
+    load_negative_zero();
+    retrim_sweep();
 
     if (summary_file != 0) begin
       $fclose(summary_file);
       $fclose(histogram_file);
       $fclose(misses_file);
+      $fclose(retrim_sweep_file);
+      $fclose(retrim_misses_file);
     end
     $display("cases = %0d", cases);
+    $display("retrim_cases = %0d", retrim_cases);
+    $display("retrim_misses = %0d", retrim_misses);
+    $display("retrim_reach_lsb = %.2f", retrim_reach);
     $display("failures = %0d", failures);
     $finish;
   end

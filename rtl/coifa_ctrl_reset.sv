@@ -5,13 +5,18 @@ module coifa_ctrl_reset;
   localparam real PERIOD = 200.0;
   localparam int OUTPUT_BITS = 30;
   localparam int TIMEOUT_CLOCKS = 400;
-  localparam int SEQUENCE_CLOCKS = 2000;
+  localparam int SEQUENCE_CLOCKS = 4000;
+  localparam int TIMER_CLOCKS = 1100;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
   logic       start = 1'bx;
   logic [2:0] gamma0 = 3'bx;
   logic       comp = 1'bx;
+  logic       retrim = 1'bx;
+  logic       load = 1'bx;
+  logic [3:0] period = 4'bx;
+  logic [8:0] code_in = 9'bx;
   logic       cal;
   logic       hold;
   logic       strobe;
@@ -27,6 +32,10 @@ module coifa_ctrl_reset;
       .start,
       .gamma0,
       .comp,
+      .retrim,
+      .load,
+      .period,
+      .code_in,
       .cal,
       .hold,
       .strobe,
@@ -82,9 +91,13 @@ module coifa_ctrl_reset;
 
   // reset with unknown inputs, held over three clock edges
   task automatic apply_reset();
-    start  = 1'bx;
-    gamma0 = 3'bx;
-    comp   = 1'bx;
+    start   = 1'bx;
+    gamma0  = 3'bx;
+    comp    = 1'bx;
+    retrim  = 1'bx;
+    load    = 1'bx;
+    period  = 4'bx;
+    code_in = 9'bx;
     @(negedge clk);
     #30 rst_n = 1'b0;
 
@@ -113,6 +126,31 @@ module coifa_ctrl_reset;
     start = 1'b1;
   endtask
 
+  task automatic pulse_retrim();
+    @(negedge clk) retrim = 1'b1;
+    repeat (4) @(negedge clk);
+    retrim = 1'b0;
+  endtask
+
+  task automatic load_code(input logic [8:0] value);
+    @(negedge clk);
+    code_in = value;
+    load    = 1'b1;
+    repeat (4) @(negedge clk);
+    load = 1'b0;
+    repeat (3) @(negedge clk);
+    if (done !== 1'b1 || code !== value) break_off($sformatf("load of %b gave code %b, done %b", value, code, done));
+  endtask
+
+  task automatic wait_cal(input string label, input int limit);
+    int clocks = 0;
+    while (cal !== 1'b1) begin
+      @(posedge clk);
+      clocks++;
+      if (clocks > limit) break_off($sformatf("%s: no cal within %0d clocks", label, limit));
+    end
+  endtask
+
   initial begin
     // first reset, then a start during the power-up wait
     apply_reset();
@@ -120,6 +158,10 @@ module coifa_ctrl_reset;
     start         = 1'b0;
     gamma0        = 3'd5;
     comp          = 1'b0;
+    retrim        = 1'b0;
+    load          = 1'b0;
+    period        = 4'd0;
+    code_in       = 9'd0;
     offset_tenths = 374;
     repeat (10) @(negedge clk);
     start = 1'b1;
@@ -146,8 +188,25 @@ module coifa_ctrl_reset;
     start         = 1'b1;
     gamma0        = 3'd2;
     comp          = 1'b0;
+    retrim        = 1'b0;
+    load          = 1'b0;
+    period        = 4'd0;
+    code_in       = 9'd0;
     offset_tenths = 57;
     wait_done("after a reset in calibration", 1'b0);
+
+    // a stored code, a re-trim from it, and one from the timer
+    offset_tenths = -275;
+    load_code(9'h11e);
+    pulse_retrim();
+    wait_cal("re-trim", 10);
+    wait_done("re-trim from -30", 1'b0);
+
+    offset_tenths = -318;
+    period        = 4'd1;
+    wait_cal("timer", TIMER_CLOCKS);
+    wait_done("timer re-trim", 1'b0);
+    period = 4'd0;
 
     repeat (5) @(posedge clk);
 

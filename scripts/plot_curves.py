@@ -156,9 +156,33 @@ def drift(runs, output, names):
     save(figure, output)
 
 
+def retrim(runs, output, count):
+    figure, (held, moved) = plt.subplots(1, 2, sharey=True, figsize=(WIDTH + 1.0, HEIGHT))
+    worst_held = worst_moved = 0.0
+    for index in range(1, count + 1):
+        folder = run_folder(runs, "retrim_drift", f"tt_sample_{index}")
+        temp, _, offset_moved, offset_held = read_columns(os.path.join(folder, "retrim_sweep.dat"), 4)
+        held.plot(temp, offset_held * 1e6, color="tab:blue", linewidth=0.6, alpha=0.7)
+        moved.plot(temp, offset_moved * 1e6, color="tab:green", linewidth=0.6, alpha=0.7)
+        worst_held = max(worst_held, np.max(np.abs(offset_held)))
+        worst_moved = max(worst_moved, np.max(np.abs(offset_moved)))
+    held.set_title(f"27 C code held: worst {worst_held * 1e6:.0f} uV", fontsize=9)
+    moved.set_title(f"code nearest the null at each temperature: worst {worst_moved * 1e6:.0f} uV", fontsize=9)
+    held.set_ylabel("offset (uV)")
+    for axes in (held, moved):
+        axes.axvline(27, color="grey", linewidth=0.5)
+        for limit in (-150, 150):
+            axes.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
+        axes.set_xlabel("temperature (C)")
+        axes.grid(True, linewidth=0.3)
+    figure.suptitle(f"Offset after a 27 C trim, tt, {count} mismatch samples (static trim search, transistors)",
+                    fontsize=10)
+    save(figure, output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("curve", choices=("loop", "step", "rejection", "noise", "offsets", "drift"))
+    parser.add_argument("curve", choices=("loop", "step", "rejection", "noise", "offsets", "drift", "retrim"))
     parser.add_argument("runs", help="folder that holds one signoff --out folder per bench")
     parser.add_argument("output")
     parser.add_argument("--corners", default="tt", help="comma-separated corners or drift runs")
@@ -166,8 +190,8 @@ def main():
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
     try:
-        if arguments.curve == "offsets":
-            offsets(arguments.runs, arguments.output, arguments.samples)
+        if arguments.curve in ("offsets", "retrim"):
+            globals()[arguments.curve](arguments.runs, arguments.output, arguments.samples)
         else:
             globals()[arguments.curve](arguments.runs, arguments.output, corners)
     except (OSError, ValueError, KeyError) as error:

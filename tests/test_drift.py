@@ -1,6 +1,5 @@
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -89,15 +88,6 @@ class DriftTest(unittest.TestCase):
 
 
 class OutputTest(unittest.TestCase):
-    def test_reads_the_offset_line(self):
-        log = "Doing analysis at TEMP = 27.000000\noffset = -4.194915904e-04\n"
-        self.assertEqual(drift.read_offset(log, "trim"), -4.194915904e-04)
-
-    def test_a_missing_or_garbled_offset_fails(self):
-        for log in ("No. of Data Rows : 1\n", "offset = -4.19x-04\n", "offset = 1e-4\noffset = 2e-4\n"):
-            with self.assertRaises(drift.BenchError):
-                drift.read_offset(log, "trim")
-
     def test_reads_the_sweep(self):
         offsets = {temp: 1e-6 * temp for temp in drift.SWEEP}
         read = drift.read_sweep(sweep_text(offsets), "sweep")
@@ -117,18 +107,6 @@ class OutputTest(unittest.TestCase):
         ):
             with self.assertRaises(drift.BenchError):
                 drift.read_sweep(broken, "sweep")
-
-    def test_an_error_in_the_log_fails(self):
-        drift.check_log("Warning: redefinition of .subckt x, ignored\nNote: Dynamic gmin stepping completed\n", "ok")
-        for line in ("Error: RHS \"v(out) - v(vcm)\" invalid", "doAnalyses: TRAN:  Timestep too small"):
-            with self.assertRaises(drift.BenchError):
-                drift.check_log("Circuit: x\n" + line + "\n", "run")
-
-    def test_a_failed_simulator_fails(self):
-        with tempfile.TemporaryDirectory() as directory:
-            for command in (("false",), ("/nonexistent/ngspice",)):
-                with self.assertRaises(drift.BenchError):
-                    drift.run_ngspice("* deck\n.end\n", "run", directory, command=command)
 
 
 if __name__ == "__main__":

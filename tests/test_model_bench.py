@@ -1,7 +1,9 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
@@ -13,21 +15,53 @@ def ideal(sign=1, unit=UNIT):
     return [sign * unit * 2 ** k for k in range(model.BITS)]
 
 
-class Figures(unittest.TestCase):
-    def test_printed_lines(self):
-        values = model.figures("offset = -1.5e-4\nnoise\nexcursion=0.0591\n")
-        self.assertEqual(values, {"offset": -1.5e-4, "excursion": 0.0591})
+class Runner(unittest.TestCase):
+    """run_model against a stand-in runner, a shell script that prints what a case needs."""
 
-    def test_garbled_value_is_not_a_figure(self):
-        self.assertEqual(model.figures("offset = 1.2.3\ncode = abc\n"), {})
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.runner = os.path.join(self.folder.name, "runner")
+        patcher = mock.patch.multiple(model, RUNNER=self.runner)
+        patcher.start()
+        self.addCleanup(patcher.stop)
+        environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder.name})
+        environment.start()
+        self.addCleanup(environment.stop)
 
-    def test_missing_figure_fails(self):
+    def stand_in(self, text, status=0):
+        with open(self.runner, "w") as handle:
+            handle.write(f"#!/bin/sh\ncat <<'EOF'\n{text}EOF\nexit {status}\n")
+        os.chmod(self.runner, 0o755)
+
+    def test_four_figures_in_order(self):
+        self.stand_in("code = -12\ncycles = 118\ndone = 1\nrange_err = 0\n")
+        self.assertEqual(model.run_model({"vdd": 1.8}), [-12, 118, 1, 0])
+        with open(os.path.join(self.folder.name, "model.params")) as handle:
+            self.assertEqual(handle.read(), "vdd 1.8\n")
+
+    def test_arguments_and_log_name(self):
+        self.stand_in("code = 3\ncycles = 40\ndone = 1\nrange_err = 0\n")
+        self.assertEqual(model.run_model({"vdd": 1.8}, "model_retrim", ("+load=7", "+retrim"))[0], 3)
+        self.assertTrue(os.path.exists(os.path.join(self.folder.name, "model_retrim.log")))
+
+    def test_missing_repeated_or_garbled_figure_fails(self):
+        for text in ("code = -12\ncycles = 118\ndone = 1\n",
+                     "code = -12\ncode = -11\ncycles = 118\ndone = 1\nrange_err = 0\n",
+                     "code = abc\ncycles = 118\ndone = 1\nrange_err = 0\n",
+                     "code = nan\ncycles = 118\ndone = 1\nrange_err = 0\n"):
+            self.stand_in(text)
+            with self.assertRaises(model.BenchError):
+                model.run_model({"vdd": 1.8})
+
+    def test_exit_status_fails(self):
+        self.stand_in("code = -12\ncycles = 118\ndone = 1\nrange_err = 0\n", status=1)
         with self.assertRaises(model.BenchError):
-            model.need({"offset": 1.0}, ["offset", "excursion"], "release")
+            model.run_model({"vdd": 1.8})
 
-    def test_nan_fails(self):
-        with self.assertRaises(model.BenchError):
-            model.need({"offset": float("nan")}, ["offset"], "release")
+    def test_missing_runner_fails(self):
+        with self.assertRaisesRegex(model.BenchError, "no model runner"):
+            model.run_model({"vdd": 1.8})
 
 
 class Weights(unittest.TestCase):
@@ -88,23 +122,52 @@ class Release(unittest.TestCase):
 
     def test_known_gain_and_offset(self):
         offsets = [-1e-4, 1.2e-4]
-        gain, shift = model.release_fit(offsets, [self.excursion(v) for v in offsets])
+        gain, shift = model.release_fit(offsets, [self.excursion(v) for v in offsets], 1.8)
         self.assertAlmostEqual(gain, 300.0, delta=1e-6)
         self.assertAlmostEqual(shift, 5e-6, delta=1e-12)
 
     def test_either_order_of_codes(self):
         offsets = [1.2e-4, -1e-4]
-        gain, shift = model.release_fit(offsets, [self.excursion(v) for v in offsets])
+        gain, shift = model.release_fit(offsets, [self.excursion(v) for v in offsets], 1.8)
         self.assertAlmostEqual(gain, 300.0, delta=1e-6)
         self.assertAlmostEqual(shift, 5e-6, delta=1e-12)
 
     def test_inverted_excursion_fails(self):
         with self.assertRaises(model.BenchError):
-            model.release_fit([-1e-4, 1e-4], [0.03, -0.03])
+            model.release_fit([-1e-4, 1e-4], [0.03, -0.03], 1.8)
 
     def test_equal_offsets_fail(self):
         with self.assertRaises(model.BenchError):
-            model.release_fit([1e-4, 1e-4], [0.03, 0.03])
+            model.release_fit([1e-4, 1e-4], [0.03, 0.03], 1.8)
+
+    def test_linear_range_follows_the_supply(self):
+        self.assertEqual(model.linear_range(1.8), (0.35 - 0.45, 1.8 - 0.3 - 0.45))
+        lowest, highest = model.linear_range(1.7)
+        self.assertAlmostEqual(lowest, -0.1, delta=1e-12)
+        self.assertAlmostEqual(highest, 0.95, delta=1e-12)
+
+    def test_far_guess_below_the_null_fails(self):
+        # both codes 8 mV off: the output sits near ground and the chord reads a gain of about 2
+        offsets = [-8.0e-3, -7.7e-3]
+        with self.assertRaisesRegex(model.BenchError, "outside the linear range"):
+            model.release_fit(offsets, [-0.445, -0.444], 1.8)
+
+    def test_one_excursion_past_the_floor_fails(self):
+        offsets = [-4e-4, -1e-4]
+        excursions = [self.excursion(v) for v in offsets]
+        self.assertLess(model.VCM + excursions[0], model.OUTPUT_FLOOR_V)
+        self.assertGreater(model.VCM + excursions[1], model.OUTPUT_FLOOR_V)
+        with self.assertRaisesRegex(model.BenchError, "outside the linear range"):
+            model.release_fit(offsets, excursions, 1.8)
+
+    def test_high_excursion_passes_or_fails_with_the_supply(self):
+        # outputs of 1.35 V and 1.44 V: inside the range at 1.8 V, past its top at 1.7 V
+        offsets = [3.0e-3, 3.3e-3]
+        excursions = [self.excursion(v) for v in offsets]
+        gain, _ = model.release_fit(offsets, excursions, 1.8)
+        self.assertAlmostEqual(gain, 300.0, delta=1e-6)
+        with self.assertRaisesRegex(model.BenchError, "outside the linear range"):
+            model.release_fit(offsets, excursions, 1.7)
 
     def test_ugf_round_trip(self):
         dc_gain, seconds, ugf = 3.5e4, 1.5e-6, 45e6
@@ -141,6 +204,23 @@ class Comparator(unittest.TestCase):
     def test_unpaired_lists_fail(self):
         with self.assertRaises(model.BenchError):
             model.comparator_threshold(self.levels, [0, 1])
+
+
+class RetrimStart(unittest.TestCase):
+    def test_six_codes_toward_zero(self):
+        self.assertEqual(model.retrim_start(-12), -6)
+        self.assertEqual(model.retrim_start(12), 6)
+        self.assertEqual(model.retrim_start(255), 249)
+        self.assertEqual(model.retrim_start(-255), -249)
+
+    def test_small_codes_cross_zero(self):
+        self.assertEqual(model.retrim_start(3), -3)
+        self.assertEqual(model.retrim_start(-3), 3)
+        self.assertEqual(model.retrim_start(0), 6)
+
+    def test_code_outside_the_range_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.retrim_start(256)
 
 
 class Staircase(unittest.TestCase):

@@ -103,7 +103,47 @@ class RunnerTest(unittest.TestCase):
         text = "# heading\n\n" + "".join(f"  {name}\t{value}   # note\n" for name, value in values.items())
         self.assertEqual(self.figures(self.run_text(text))["code"], -12)
 
+    # re-trim from a loaded code
+    def test_retrim_from_either_side_ends_at_the_null(self):
+        for loaded in (-18, -16, -8, -6):
+            figures = self.figures(self.run_file(TYPICAL, f"+load={loaded}", "+retrim"))
+            self.assertEqual(figures["code"], -12, f"loaded {loaded}")
+            self.assertEqual((figures["done"], figures["range_err"]), (1, 0), f"loaded {loaded}")
+
+    def test_retrim_cycles(self):
+        # three clocks to the launch and a settling clock, then steps of nine clocks: five from the null,
+        # eight from 6 LSB off
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=-12", "+retrim"))["cycles"], 4 + 5 * 9)
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=-18", "+retrim"))["cycles"], 4 + 8 * 9)
+
+    def test_retrim_ignores_gamma0(self):
+        for gamma0 in ("0", "7"):
+            result = self.run_file(TYPICAL, f"+gamma0={gamma0}", "+load=-16", "+retrim")
+            self.assertEqual(self.figures(result), {"code": -12, "cycles": 67, "done": 1, "range_err": 0})
+
+    def test_retrim_of_a_positive_code(self):
+        # the null is at 11.97 LSB, and the last 1 LSB step may end on either side of it
+        values = read_typical()
+        values["offset_v"] = "419e-6"
+        for loaded in (9, 15, 17):
+            self.assertIn(self.figures(self.run_values(values, f"+load={loaded}", "+retrim"))["code"], (11, 12))
+
+    def test_retrim_from_full_scale_runs_out_of_steps(self):
+        # 27 steps of 2 LSB cannot reach a null 267 LSB away
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=255", "+retrim")),
+                         {"code": 201, "cycles": 4 + 27 * 9, "done": 1, "range_err": 1})
+
     # inputs that must fail
+    def test_bad_load_values(self):
+        for text in ("256", "-256", "", "abc", "12x", "1.5", "0x10", "99999999999999999999"):
+            self.assertRejected(self.run_file(TYPICAL, f"+load={text}", "+retrim"), "load must be a code")
+
+    def test_load_and_retrim_go_together(self):
+        self.assertRejected(self.run_file(TYPICAL, "+retrim"), "+load and +retrim go together")
+        self.assertRejected(self.run_file(TYPICAL, "+load=-16"), "+load and +retrim go together")
+        self.assertRejected(self.run_file(TYPICAL, "+load=-16", "+load=-8", "+retrim"), "+load given twice")
+        self.assertRejected(self.run_file(TYPICAL, "+load=-16", "+retrim=1"), "unknown argument")
+
     def test_missing_name(self):
         values = read_typical()
         del values["weight_n7"]

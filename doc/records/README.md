@@ -1,6 +1,6 @@
 # Model records
 
-These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller. Once the bench is built they take about 2 s of CPU, and they are kept out of CI. Each file names the command that made it in its first line.
+These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller, and with the `weights` bench on the transistors. Once the bench is built the controller's sweeps take about 20 s and the 30 mismatch samples of the weights bench about 2 minutes on 2 cores, and they are kept out of CI. Each file names the command that made it in its first line.
 
 ## Calibration sweep
 
@@ -15,6 +15,14 @@ A case is missed when the calibration ends without `done`, raises `range_err`, f
 | `calibration_cycles.csv` | how many offsets took each number of cycles, for each gamma0 |
 | `calibration_misses.csv` | every missed offset of the sweep |
 
+## Re-trim sweep
+
+The same bench loads each code from −255 to +255 and re-trims it with the null moved by −16 LSB to +16 LSB in quarter steps, 65,919 re-trims. A re-trim is missed when it ends without `done`, raises `range_err` inside the range, freezes more than 1 LSB from the new null, or takes more than 100 clocks from the `retrim` edge. A null beyond full scale must end at full scale with `range_err`. Every change up to 11.75 LSB passes, and from 12 LSB on the starting step of 2 LSB needs more than 100 clocks (see the design note on the re-trim reach).
+
+| File | Contents |
+|---|---|
+| `retrim_sweep.csv` | for each change of the null, the codes, the misses and the most clocks, in range and at full scale |
+
 ## DAC linearity
 
 `model/dac_linearity.py` sums the bit weights of a parameter file for every code of each DAC, as the model's offset equation does, and gives INL and DNL in LSB against the line through code 0 and full scale. The LSB carries the sign of the weights, so both DACs read alike. The recorded run takes the weights of `tests/cases/model_tt_extracted.params`, which the model bench wrote at tt on the extracted core in the sign-off run of `make test` at commit ec21e48. There the worst DNL is 0.030 LSB (trimn, code 128) and the worst INL 0.027 LSB (trimn, code 96). `make model-records MODEL_PARAMS=FILE` takes the weights from another file.
@@ -23,3 +31,12 @@ A case is missed when the calibration ends without `done`, raises `range_err`, f
 |---|---|
 | `dac_linearity.csv` | output in µV, INL and DNL of both DACs at every code |
 | `dac_linearity_summary.csv` | LSB, full scale and the worst INL and DNL of each DAC with their codes |
+
+## DAC linearity of 30 mismatch samples
+
+`signoff sim datasheet/coifa_records.toml weights --corner tt --samples 30` takes the bit weights of each sample from the model bench's operating points in calibration hold, on the extracted core and bias, and `model/dac_linearity.py samples` gives each sample's INL and DNL as above. The worst DNL is −0.756 LSB (sample 11, trimp, code 128) and the worst INL 0.475 LSB (sample 30, trimp, code 87).
+
+| File | Contents |
+|---|---|
+| `dac_linearity_samples.csv` | LSB, full scale and the worst INL and DNL of each DAC of each sample, with their codes |
+| `dac_linearity_worst.txt` | the worst INL and DNL over every sample and DAC |

@@ -10,8 +10,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import drift  # noqa: E402
 from ngspice_run import BenchError, run  # noqa: E402
 
-# codes each side of the 27 C code; a temperature whose best code lands on the edge fails the run
+# codes each side of the 27 C code; where the best code of a temperature lands on the edge, the
+# codes beyond it are swept as well, up to ROUNDS sweeps in all
 WINDOW = 8
+ROUNDS = 4
+
+
+class AtEdge(BenchError):
+    def __init__(self, code, temp):
+        super().__init__(f"code {code} at {temp} C is on the edge of the swept codes")
+        self.code = code
 
 
 def window(code, width=WINDOW, full_scale=drift.FULL_SCALE):
@@ -52,9 +60,24 @@ def nearest(offsets, codes):
         index = min(range(len(codes)), key=lambda position: (abs(column[position]), position))
         at_edge = index in (0, len(codes) - 1) and abs(codes[index]) != drift.FULL_SCALE
         if at_edge:
-            raise BenchError(f"code {codes[index]} at {temp} C is on the edge of the swept codes")
+            raise AtEdge(codes[index], temp)
         chosen[temp] = (codes[index], column[index])
     return chosen
+
+
+def sweeps(code, codes, vdd, header, netlist, root, directory, name):
+    """{code: {temp: offset}} of one run that sweeps the temperature at each of the codes."""
+    text = drift.deck(code, sweeps_control(codes, vdd), header, netlist, root)
+    run(text, name, directory, timeout=1800)
+    offsets = {}
+    for swept in codes:
+        path = os.path.join(directory, sweep_name(swept))
+        try:
+            with open(path) as handle:
+                offsets[swept] = drift.read_sweep(handle.read(), path)
+        except OSError as error:
+            raise BenchError(str(error)) from error
+    return offsets
 
 
 def main():
@@ -71,17 +94,17 @@ def main():
     try:
         code, searched = drift.trim_search(header, netlist, root, directory)
         codes = window(code)
-        text = drift.deck(code, sweeps_control(codes, vdd), header, netlist, root)
-        run(text, "sweeps", directory, timeout=1800)
         offsets = {}
-        for swept in codes:
-            path = os.path.join(directory, sweep_name(swept))
+        for round_ in range(1, ROUNDS + 1):
+            swept = [candidate for candidate in codes if candidate not in offsets]
+            offsets.update(sweeps(code, swept, vdd, header, netlist, root, directory, f"sweeps_{round_}"))
             try:
-                with open(path) as handle:
-                    offsets[swept] = drift.read_sweep(handle.read(), path)
-            except OSError as error:
-                raise BenchError(str(error)) from error
-        chosen = nearest(offsets, codes)
+                chosen = nearest(offsets, codes)
+                break
+            except AtEdge as edge:
+                if round_ == ROUNDS:
+                    raise
+                codes = sorted(set(codes) | set(window(edge.code)))
     except BenchError as error:
         print(f"retrim_drift: {error}", file=sys.stderr)
         return 1

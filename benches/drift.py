@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from ngspice_run import BenchError, run
+from ngspice_run import BenchError, bench_environment, run
 
 FULL_SCALE = 255
 TRIM_TEMP = 27
@@ -134,16 +134,9 @@ def trim_search(header, netlist, root, directory):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"drift: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        return 1
     root = os.getcwd()
-
     try:
+        header, netlist, directory = bench_environment()
         code, searched = trim_search(header, netlist, root, directory)
         _, figures = run(deck(code, SWEEP_CONTROL, header, netlist, root), "sweep", directory, figures=("offset",))
         offset_trim = figures["offset"]

@@ -256,15 +256,28 @@ def run_model(parameters, name="model", arguments=()):
     return [values[figure] for figure in RUNNER_FIGURES]
 
 
+def measure_bits():
+    """Offset at code 0 and the weight of each bit of both DACs, from the operating points of the weights deck."""
+    names = ["offset_zero"] + [f"offset_{side}{k}" for side in "pn" for k in range(BITS)]
+    offsets = dict(zip(names, simulate("weights", weights_deck(), names, 300)))
+    zero = offsets["offset_zero"]
+    return [zero] + [bit_weights([offsets[f"offset_{side}{k}"] for k in range(BITS)], zero) for side in "pn"]
+
+
+def print_bits(zero, weights_p, weights_n):
+    print(f"offset_zero_uv = {zero * 1e6:.3f}")
+    for side, weights in (("p", weights_p), ("n", weights_n)):
+        for k in range(BITS):
+            print(f"weight_{side}{k}_uv = {weights[k] * 1e6:.4f}")
+    for side, weights in (("p", weights_p), ("n", weights_n)):
+        print(f"lsb_{side}_uv = {lsb(weights) * 1e6:.3f}")
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # trim bits
-    offset_names = ["offset_zero"] + [f"offset_{side}{k}" for side in "pn" for k in range(BITS)]
-    offsets = dict(zip(offset_names, simulate("weights", weights_deck(), offset_names, 300)))
-    zero = offsets["offset_zero"]
-    weights_p = bit_weights([offsets[f"offset_p{k}"] for k in range(BITS)], zero)
-    weights_n = bit_weights([offsets[f"offset_n{k}"] for k in range(BITS)], zero)
+    zero, weights_p, weights_n = measure_bits()
     lsb_p, lsb_n = lsb(weights_p), lsb(weights_n)
     if not (sum(weights_p) < 0 < sum(weights_n)):
         raise BenchError("a trimp code must pull the offset down and a trimn code up")
@@ -311,13 +324,7 @@ def main():
     retrim = retrim_run(loaded, float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
                         os.environ["SIGNOFF_NETLIST"], ROOT, os.environ["SIGNOFF_DIR"])
 
-    print(f"offset_zero_uv = {zero * 1e6:.3f}")
-    for k in range(BITS):
-        print(f"weight_p{k}_uv = {weights_p[k] * 1e6:.4f}")
-    for k in range(BITS):
-        print(f"weight_n{k}_uv = {weights_n[k] * 1e6:.4f}")
-    print(f"lsb_p_uv = {lsb_p * 1e6:.3f}")
-    print(f"lsb_n_uv = {lsb_n * 1e6:.3f}")
+    print_bits(zero, weights_p, weights_n)
     print(f"lsb_uv = {(lsb_p + lsb_n) / 2 * 1e6:.3f}")
     print(f"dnl_carry_lsb = {max(abs(value) for value in dnl):.4f}")
     print(f"dc_gain_db = {20 * math.log10(dc_gain):.2f}")

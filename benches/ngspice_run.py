@@ -23,6 +23,18 @@ class BenchError(Exception):
     pass
 
 
+def bench_environment(*numbers):
+    """The header, netlist and folder that signoff sets for a command bench's run, then the named numbers."""
+    try:
+        paths = [os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR")]
+        values = [float(os.environ[f"SIGNOFF_{name}"]) for name in numbers]
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    except ValueError as error:
+        raise BenchError(f"a number from signoff: {error}") from None
+    return (*paths, *values)
+
+
 def check_log(text, name):
     for line in text.splitlines():
         if FAILURES.search(line):

@@ -4,7 +4,7 @@ import os
 import sys
 
 import drift
-from ngspice_run import BenchError, read_figures, run
+from ngspice_run import BenchError, bench_environment, read_figures, run
 
 COLD = -40
 HOT = 105
@@ -291,20 +291,9 @@ def figure_lines(code_27, results):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = os.environ["SIGNOFF_DIR"]
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"retrim: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        return 1
-    except ValueError as error:
-        print(f"retrim: SIGNOFF_TEMP: {error}", file=sys.stderr)
-        return 1
     root = os.getcwd()
-
     try:
+        header, netlist, directory, corner_temp = bench_environment("TEMP")
         code_27, _ = drift.trim_search(header, netlist, root, directory)
         results = {}
         for label, temperature in temperatures(corner_temp).items():

@@ -4,21 +4,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model import BITS, BenchError, bit_weights, lsb, simulate, weights_deck  # noqa: E402
+from model import BenchError, measure_bits, print_bits  # noqa: E402
 
 
 def main():
-    names = ["offset_zero"] + [f"offset_{side}{k}" for side in "pn" for k in range(BITS)]
-    offsets = dict(zip(names, simulate("weights", weights_deck(), names, 300)))
-    zero = offsets["offset_zero"]
-    weights = {side: bit_weights([offsets[f"offset_{side}{k}"] for k in range(BITS)], zero) for side in "pn"}
-
-    print(f"offset_zero_uv = {zero * 1e6:.3f}")
-    for side in "pn":
-        for k in range(BITS):
-            print(f"weight_{side}{k}_uv = {weights[side][k] * 1e6:.4f}")
-    for side in "pn":
-        print(f"lsb_{side}_uv = {lsb(weights[side]) * 1e6:.3f}")
+    print_bits(*measure_bits())
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import drift  # noqa: E402
-from ngspice_run import BenchError, run  # noqa: E402
+from ngspice_run import BenchError, bench_environment, run  # noqa: E402
 
 # codes each side of the 27 C code; where the best code of a temperature lands on the edge, the
 # codes beyond it are swept as well, up to ROUNDS sweeps in all
@@ -81,17 +81,9 @@ def sweeps(code, codes, vdd, header, netlist, root, directory, name):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"retrim_drift: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        return 1
     root = os.getcwd()
-
     try:
+        header, netlist, directory, vdd = bench_environment("VDD")
         code, searched = drift.trim_search(header, netlist, root, directory)
         codes = window(code)
         offsets = {}

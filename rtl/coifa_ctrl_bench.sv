@@ -379,6 +379,18 @@ module coifa_ctrl_bench;
   endfunction
 
   // reset asserted in the middle of a calibration, and after done and range_err
+  // rst_n falls in the middle of a high phase, and the outputs must clear at once
+  task automatic reset_mid_clock();
+    clk = 1'b1;
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b0;
+    #1;
+    expect_that(outputs_in_reset(), "outputs not cleared at once by rst_n");
+    #(HALF_PERIOD / 2 - 1);
+    clk = 1'b0;
+    #HALF_PERIOD;
+  endtask
+
   task automatic reset_cases();
     result_t reference;
     result_t result;
@@ -395,14 +407,7 @@ module coifa_ctrl_bench;
       observe(result, clock);
     end
     expect_that(cal && !done && signed_code() != 0, "not calibrating 40 clocks after cal rose");
-    clk = 1'b1;
-    #(HALF_PERIOD / 2);
-    rst_n = 1'b0;
-    #1;
-    expect_that(outputs_in_reset(), "outputs not cleared at once by rst_n");
-    #(HALF_PERIOD / 2 - 1);
-    clk = 1'b0;
-    #HALF_PERIOD;
+    reset_mid_clock();
     repeat (2) begin
       tick();
       expect_that(outputs_in_reset(), "outputs left reset while rst_n is low");
@@ -548,9 +553,10 @@ module coifa_ctrl_bench;
     repeat (WAIT_CLOCKS) tick();
   endtask
 
-  // clocks count from the first edge after retrim rises at the pin, and retrim falls after the fourth
-  task automatic run_retrim(output result_t result);
-    tick_with(start, 1'b1, load);
+  // clocks count from the first edge after retrim rises at the pin, and retrim falls after the fourth;
+  // with_start raises start on the same edge as retrim
+  task automatic run_retrim(output result_t result, input logic with_start = 1'b0);
+    tick_with(start || with_start, 1'b1, load);
     result = empty_result();
     for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
       if (clock == 4)
@@ -724,15 +730,7 @@ module coifa_ctrl_bench;
     reset_idle();
     load_code(sign_magnitude(100));
     expect_that(loaded(100), "load failed");
-    tick_with(1'b1, 1'b1, load);
-    result = empty_result();
-    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
-      if (clock == 4)
-        tick_with(start, 1'b0, load);
-      else
-        tick();
-      observe(result, clock);
-    end
+    run_retrim(result, 1'b1);
     expect_that(result.cal_clock == 3, $sformatf("cal rose on edge %0d, expected 3", result.cal_clock));
     expect_that(result.start_code == 0 && result.first_move == first_step(5),
                 $sformatf("started at %0d and first moved to %0d, expected 0 and %0d", result.start_code,
@@ -757,14 +755,7 @@ module coifa_ctrl_bench;
     tick_with(start, 1'b0, load);
     repeat (30) tick();
     expect_that(cal && !done && signed_code() > 20, "not re-trimming 34 clocks after retrim");
-    clk = 1'b1;
-    #(HALF_PERIOD / 2);
-    rst_n = 1'b0;
-    #1;
-    expect_that(outputs_in_reset(), "outputs not cleared at once by rst_n");
-    #(HALF_PERIOD / 2 - 1);
-    clk = 1'b0;
-    #HALF_PERIOD;
+    reset_mid_clock();
     reset_controller();
     for (int clock = 1; clock <= WAIT_CLOCKS + 200; clock++) begin
       tick();

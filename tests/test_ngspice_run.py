@@ -5,6 +5,7 @@ import sys
 import tempfile
 import time
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import ngspice_run  # noqa: E402
@@ -137,3 +138,25 @@ class EndedBenchTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class EnvironmentTest(unittest.TestCase):
+    SET = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": "/run", "SIGNOFF_TEMP": "-40"}
+
+    def environment(self, values):
+        return mock.patch.dict(os.environ, values, clear=True)
+
+    def test_paths_then_numbers(self):
+        with self.environment(self.SET):
+            self.assertEqual(ngspice_run.bench_environment("TEMP"), ("/h.spice", "/n.spice", "/run", -40.0))
+            self.assertEqual(ngspice_run.bench_environment(), ("/h.spice", "/n.spice", "/run"))
+
+    def test_a_missing_name_fails(self):
+        for name in self.SET:
+            values = {key: value for key, value in self.SET.items() if key != name}
+            with self.environment(values), self.assertRaisesRegex(ngspice_run.BenchError, name):
+                ngspice_run.bench_environment("TEMP")
+
+    def test_a_garbled_number_fails(self):
+        with self.environment(dict(self.SET, SIGNOFF_TEMP="cold")), self.assertRaises(ngspice_run.BenchError):
+            ngspice_run.bench_environment("TEMP")

@@ -4,7 +4,7 @@ The controller's bench re-trims from every code with the null moved by up to 16 
 
 This follows from the step rule. From the `retrim` edge the synchroniser and the settling clock take 4 clocks, and each step takes 9, so 100 clocks hold 10 steps. A re-trim starts at 2 LSB and halves only at a sign reversal, and it freezes after four steps of 1 LSB, so at most six steps of 2 LSB fit, which is 12 LSB. Dropping the settling clock would not add an eleventh step.
 
-Two other step rules were tried on copies of the controller with the same bench (`make -C rtl bench`), and neither was kept.
+Two other step rules were tried on copies of the controller with the same bench (`make retrim-attempts`, whose patches and sweeps are in the model records), and neither was kept.
 
 | Re-trim step | Misses of the sweep | Longest re-trim, no change | Longest re-trim, 6 LSB |
 |---|---|---|---|

@@ -23,6 +23,13 @@ The same bench loads each code from −255 to +255 and re-trims it with the null
 |---|---|
 | `retrim_sweep.csv` | for each change of the null, the codes, the misses and the most clocks, in range and at full scale |
 
+`make retrim-attempts` runs the same sweep with each patch of `retrim_reach/` applied to a copy of the controller, two step rules that were tried and not kept, and writes the sweep of each beside its patch. A starting step of 4 LSB misses 495 re-trims, every one at a change of exactly 16 LSB, and a step that doubles up to 8 LSB until the first reversal misses 16,387, from a change of 6.25 LSB on. The design note on the re-trim reach compares the three rules.
+
+| File | Contents |
+|---|---|
+| `retrim_reach/start_4_lsb.patch`, `retrim_reach/doubling_step.patch` | the two step rules, as patches to `rtl/coifa_ctrl.sv` |
+| `retrim_reach/start_4_lsb.csv`, `retrim_reach/doubling_step.csv` | their re-trim sweeps, as `retrim_sweep.csv` |
+
 ## DAC linearity
 
 `model/dac_linearity.py` sums the bit weights of a parameter file for every code of each DAC, as the model's offset equation does, and gives INL and DNL in LSB against the line through code 0 and full scale. The LSB carries the sign of the weights, so both DACs read alike. The recorded run takes the weights of `tests/cases/model_tt_extracted.params`, which the model bench wrote at tt on the extracted core in the sign-off run of `make test` at commit ec21e48. There the worst DNL is 0.030 LSB (trimn, code 128) and the worst INL 0.027 LSB (trimn, code 96). `make model-records MODEL_PARAMS=FILE` takes the weights from another file.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10, and the review of the first release and of the second release plan added R4.1 to R4.8 (R4.3 belongs to the retained code, which is not built yet).
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10, and the review of the first release and of the second release plan added R4.1 to R4.10, of which R4.3, R4.9 and R4.10 and the DAC records of R4.8 belong to the retained code and its periodic re-trim.
 
-Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. The rows R4.1 to R4.8 take their figures from the clean-clone run of commit b019085 (``make test``), in which every analog block is drawn and every bench simulates the extracted netlists. Other figures name the command that produced it, run from the project root after ``make cosim``, ``make layout`` and ``make extract``.
+Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. The rows R4.1 to R4.8 take their figures from the clean-clone run of commit b019085 (``make test``), in which every analog block is drawn and every bench simulates the extracted netlists. The rows R4.3, R4.9 and R4.10, and the parts of R4.5 and R4.8 on the retained code, take theirs from the clean-clone run of commit 39e05ce, which adds it. Other figures name the command that produced it, run from the project root after ``make cosim``, ``make layout`` and ``make extract``.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,11 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - serious
      - The calibration testbench steps its input source to 0.2 V at 67 µs and to 0.7 V at 70 µs, after the longest calibration that the cycle limit allows, and prints ``offset_low_uv`` and ``offset_high_uv``. The rows ``offset_cal_low`` and ``offset_cal_high`` (nominal) and ``offset_cal_low_mismatch`` and ``offset_cal_high_mismatch`` (nine samples) hold both at 150 µV at every corner. The transient grew from 67 µs to 73 µs (9%). The first stage was repaired first (R4.6).
      - ``make test``: offset_cal_low from −19.9 µV to +6.2 µV, offset_cal_high from −34.0 µV to +14.3 µV, offset_cal_low_mismatch from −79.6 µV (ff_hot, sample 9) to +44.7 µV, offset_cal_high_mismatch from −47.2 µV to +30.7 µV. The shifts from 0.45 V are in R4.7.
+   * - R4.3
+     - Reset clears ``done`` and a load did not set it, so a ``retrim`` after a load was ignored. With ``start`` tied high the launch after the wait cleared the loaded code, and without the wait the first re-trim decision fell 2.6 µs after reset, while the trim reference line settles in about 13 µs.
+     - serious
+     - ``load`` sets ``done`` and clears ``range_err``. A ``retrim`` edge or a timer expiry during the power-up wait is held and acts when the wait ends, if ``done`` is high by then. A ``start`` edge has priority over a ``retrim`` edge on the same clock and clears the code. The timer runs only while ``done`` is high and no calibration runs, and restarts at a load and at every launch.
+     - ``make -C rtl bench`` (row logic_bench): 16,426 cases, 0 failures. A load then a ``retrim`` edge (``cal`` on the third edge, first step from +40 to +42), a load and a ``retrim`` edge in the wait (``cal`` on edge 64, the end of the wait), a timer expiry in the wait (the bench sets the counter to its last count after a load, because the shortest period of 1,024 clocks cannot pass in the 64-clock wait), ``start`` and ``retrim`` on one clock (the code and cycles of a calibration alone), reset in a re-trim, re-trims to full scale, the timer at period 1 (1,024 clocks after ``done``, twice) and period 2 (2,048), loads during a calibration and a re-trim (ignored), ``retrim`` with ``done`` low (ignored) and a negative zero. The sweep re-trims from all 511 codes with the null moved by −16 LSB to +16 LSB in quarter steps (65,919 cases). Every change up to 11.75 LSB freezes within 1 LSB in at most 94 clocks (76 for 6 LSB), and 16,387 cases of 12 LSB or more take longer than 100 clocks, so the row ``retrim_sweep`` stays open (see the note on the re-trim reach). The planted fault ``load_leaves_done_low`` gives 25,052 failures. ``make -C rtl reset``: 0 outputs unknown, with the new inputs unknown in reset, then a load, a re-trim and a timer re-trim. ``make flow``: setup slack 57.662 ns (slow), hold slack 0.145 ns (fast), 0 violations, 681 cells and 6,412.4 µm². On the transistors the ``retrim`` bench loads the 27 °C code in the wait and re-trims after it (rows ``retrim_offset`` and ``retrim_cycles``, nominal and two samples): offsets after the re-trim from −28.3 µV (ss_hot) to +16.1 µV (ff_hot) for the nominal circuit and from −48.2 µV (ff_hot, sample 2) to +41.3 µV (tt, sample 1) for the samples, in 49 to 67 cycles, from stored-code offsets as large as −202.6 µV (ff_hot, sample 2). At tt each run re-trims at −40 °C and at 105 °C, and the rows take the worse.
    * - R4.4
      - Once stage 2 and the bias are drawn, a patch to their schematics alone changes only LVS, and the circuit faults stop being caught by their rows.
      - serious
@@ -182,7 +187,7 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - 28 added calibrations, a longer calibration transient and four more drawn blocks could push CI past 30 minutes on 8 cores.
      - serious
      - The calibration transient's time step limit went from 1 ns to 5 ns, which gave the same figures to five digits at ss_hot. Only the core and the bias, with their hundreds of parallel units, are simulated from merged netlists.
-     - One calibration at ss_hot on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), with every block drawn, before the last Miller and bias-finger changes and with nothing else running: 187 s with a 1 ns limit and the three small blocks merged, 76 s with a 5 ns limit and merged, and 113 s with a 5 ns limit and the small blocks as Magic extracts them. On the final design the same command took 164 s while seven other simulations ran on the machine. In ``make test`` the 40 calibrations took 90 s to 160 s each (119 s on average) with eight in parallel, and the whole CI took 1,137 s on 8 cores with 6,815 s of CPU time, against 598 s in the review's run of the first release. The final clean-clone run (commit 1e449ae, the same figures) took 1,164 s with 6,965 s of CPU time.
+     - One calibration at ss_hot on one thread (``signoff sim signoff/coifa.toml calibration --corner ss_hot --samples 0``), with every block drawn, before the last Miller and bias-finger changes and with nothing else running: 187 s with a 1 ns limit and the three small blocks merged, 76 s with a 5 ns limit and merged, and 113 s with a 5 ns limit and the small blocks as Magic extracts them. On the final design the same command took 164 s while seven other simulations ran on the machine. In ``make test`` the 40 calibrations took 90 s to 160 s each (119 s on average) with eight in parallel, and the whole CI took 1,137 s on 8 cores with 6,815 s of CPU time, against 598 s in the review's run of the first release. The final clean-clone run (commit 1e449ae, the same figures) took 1,164 s with 6,965 s of CPU time. The retained code adds the ``retrim`` bench (12 runs in the sign-off, two transients and a trim search each at tt, one transient and a trim search elsewhere) and a re-trim transient to each model run. ``signoff sim signoff/coifa.toml retrim --corner ss_cold,ss_hot,ff_hot --samples 2 -j 4`` took 2 min 21 s for nine runs, and its nominal run at ss_hot 47 s with four runs at once. The final clean-clone run of the retained code (commit 39e05ce) took 1,177 s on 8 cores with 6,995 s of CPU time: the 40 calibrations took 78 s to 111 s each (90 s on average) with eight in parallel, the 12 ``retrim`` runs 67 s to 89 s at ss_cold, ss_hot and ff_hot and 122 s to 147 s at tt, the rows of ``signoff/coifa.toml`` 866 s and its four planted faults 224 s.
    * - R4.6
      - Lowering the folded nodes alone costs first-stage gain, because the sinks were only about 0.1 V past saturation.
      - serious
@@ -207,5 +212,15 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
    * - R4.8
      - The project said that the merged netlist's mismatch DNL of 0.27 LSB and 0.45 LSB on two samples was pessimistic.
      - minor
-     - The kit's mismatch terms divide by the square root of l·w·mult, so a merged bit with ``mult`` equal to its unit count carries the mismatch of that many units, and the figures are true draws. The README says so. The DNL over 30 samples belongs to the model records of the retained-code work.
-     - The README's model section.
+     - The kit's mismatch terms divide by the square root of l·w·mult, so a merged bit with ``mult`` equal to its unit count carries the mismatch of that many units, and the figures are true draws. The README says so. ``make model-records`` records the DNL and INL of both DACs over 30 mismatch samples at tt, from the bit weights of the ``weights`` bench's operating points.
+     - ``make model-records`` (commit 39e05ce): worst DNL −0.756 LSB (sample 11, trimp, code 128) and +0.725 LSB (sample 29, trimp, code 128), worst INL 0.475 LSB (sample 30, trimp, code 87). Nine of the 30 samples pass 0.5 LSB on one DAC, every one at the carry into bit 6 or bit 7. A negative DNL narrows the step and does not add to the residual. A positive DNL of 0.725 LSB widens the step at the carry to 1.725 LSB, so a calibration that freezes beside it can be up to 0.725 LSB (26 µV at tt) further from the null than one LSB of dither. The residual budget of DR4 already allowed one LSB of DNL (82 µV at tt, 104 µV at ss_hot), so the worst case stays inside it. The carries into bit 7 and bit 6 are met only by pre-trim offsets near 4.6 mV and 2.3 mV, 3.9 and 1.9 times the spread of the 30 samples (1.19 mV). No row holds the samples' DNL.
+   * - R4.9
+     - The release fit of the model bench read the gain from two transients about the guessed null, and a far-off guess saturated the output and gave a low gain with no error.
+     - minor
+     - The bench fails when either release excursion takes the output outside 0.35 V to vdd − 0.3 V. A dc sweep of the extracted output stage at the four corners (the circuit of the ``stage2`` testbench, its slope read at 0.35 V, 0.45 V and vdd − 0.3 V) keeps the gain within 15% of its value at 0.45 V inside that range (0.853 of it at 0.35 V at ss_hot and ff_hot). Unit tests: a far guess below the null, one excursion past the floor, and the top of the range that follows the supply.
+     - ``make check`` and ``make test`` (row model_agreement at four corners): the release excursions stay within −47.7 mV and +62.7 mV of vcm at every corner. The frozen code and the re-trim code of the model equal the transistors' at every corner (rows model_agreement and model_retrim_agreement, 0 codes), and both re-trims take 67 cycles.
+   * - R4.10
+     - ``benches/model.py`` and ``benches/drift.py`` each ran ngspice, and one failed only on lines that begin with "error" while the other scanned every line and had a time-out.
+     - minor
+     - One runner, ``benches/ngspice_run.py``, for every command bench (drift, retrim, model, weights and the datasheet's re-trim curve). It writes NAME.sp and NAME.log, fails on a non-zero exit, on any line with an error word, on a figure that is missing, printed twice or not a finite number, and on a time-out, which ends the simulator's process group. The model bench's adapted calibration deck renames its measure ``error_flag``, which the stricter rule rejected (see the note on that measure).
+     - ``make check``: tests/test_ngspice_run.py runs a good log, a log with an error line, a missing or garbled figure, a failed simulator, a run past its time, and a bench that is ended while its simulator runs, with stand-in simulators. ``make test``: every command bench passes through it.

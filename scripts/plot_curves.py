@@ -167,7 +167,7 @@ def retrim(runs, output, count):
         worst_held = max(worst_held, np.max(np.abs(offset_held)))
         worst_moved = max(worst_moved, np.max(np.abs(offset_moved)))
     held.set_title(f"27 C code held: worst {worst_held * 1e6:.0f} uV", fontsize=9)
-    moved.set_title(f"code nearest the null at each temperature: worst {worst_moved * 1e6:.0f} uV", fontsize=9)
+    moved.set_title(f"nearest code at each temperature: worst {worst_moved * 1e6:.0f} uV", fontsize=9)
     held.set_ylabel("offset (uV)")
     for axes in (held, moved):
         axes.axvline(27, color="grey", linewidth=0.5)

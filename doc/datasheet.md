@@ -1,6 +1,6 @@
 # COIFA self-trimming precision operational amplifier
 
-COIFA is a precision operational amplifier for SKY130 that removes its own input offset at power-up. It runs from 1.7 V to 1.9 V over −40 °C to 105 °C and drives 2 pF in parallel with 20 kΩ near ground, as the buffer of a sensor ADC. A folded-cascode first stage with a low-threshold PMOS pair drives a Miller-compensated common-source output stage. Two binary-weighted current DACs inject trim current into the folded nodes under a signed 9-bit code (sign and 8 bits), and a positive code pulls the output down. During calibration both input gates go to the common-mode pin, a StrongARM comparator compares the output with that pin, and a sign-error LMS controller steps the code until it freezes.
+COIFA is a precision operational amplifier for SKY130 that removes its own input offset at power-up. It runs from 1.7 V to 1.9 V over −40 °C to 105 °C and drives 2 pF in parallel with 20 kΩ near ground, as the buffer of a sensor ADC. A folded-cascode first stage with a low-threshold PMOS pair drives a Miller-compensated common-source output stage. Two binary-weighted current DACs inject trim current into the folded nodes under a signed 9-bit code (sign and 8 bits), and a positive code pulls the output down. During calibration both input gates go to the common-mode pin, a StrongARM comparator compares the output with that pin, and a sign-error LMS controller steps the code until it freezes. The controller keeps the code and can re-trim from it, or from a code stored by the system, to follow temperature.
 
 ## Block diagram
 
@@ -20,6 +20,8 @@ COIFA is a precision operational amplifier for SKY130 that removes its own input
                               trimp[7:0]      trimn[7:0]       │          │
                            ┌──────┴───────────────┴────────────▼──────────┴───┐
   clk rst_n start gamma0 ─►│ coifa_ctrl (sign-error LMS, SystemVerilog)        ├─► code done range_err
+     retrim load code_in ─►│                                                   │
+                  period ─►│                                                   │
                            └───────────────────────────────────────────────────┘
 ```
 
@@ -52,6 +54,10 @@ The controller `coifa_ctrl` drives the calibration pins.
 | code[8:0] | output | signed trim code |
 | done | output | asserted when the code is frozen |
 | range_err | output | asserted when the code stays at full scale for four steps or after 27 steps without a freeze |
+| retrim | input | a rising edge while `done` is high starts a re-trim from the present code |
+| load | input | while no calibration runs, copies `code_in` into the code register and sets `done` |
+| code_in[8:0] | input | stored code, sign and magnitude |
+| period[3:0] | input | 0: no automatic re-trim, k > 0: a re-trim 2^(k+9) clocks after each `done` |
 
 ## Operating conditions
 
@@ -71,7 +77,7 @@ After reset release the controller waits 64 clocks so that the bias and the trim
 
 ## Electrical characteristics
 
-Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, res and cap high), ss_hot (1.7 V, 105 °C, res and cap high) and ff_hot (1.9 V, 105 °C, res and cap low), with the clock at 5 MHz and the load of 2 pF in parallel with 20 kΩ. The figures come from the run of `make test` on a clean clone of commit b019085. Every block is drawn, and every run simulates the extracted netlists (the core and the bias merged), wired by the top schematic.
+Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, res and cap high), ss_hot (1.7 V, 105 °C, res and cap high) and ff_hot (1.9 V, 105 °C, res and cap low), with the clock at 5 MHz and the load of 2 pF in parallel with 20 kΩ. The figures come from the run of `make test` on a clean clone of commit 39e05ce, in which every row that the run of commit b019085 also judged had the same figure. Every block is drawn, and every run simulates the extracted netlists (the core and the bias merged), wired by the top schematic.
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -93,6 +99,11 @@ Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 
 | Start-up, supply ramp to output within 1 mV | ≤ 10 µs | 0.96 µs | 1.03 µs | 1.02 µs | 1.00 µs | extracted blocks |
 | Comparator decision, 5 mV about 0.45 V, other input 0.02 V to 1.6 V | ≤ 20 ns | 2.37 ns | 3.26 ns | 3.25 ns | 2.05 ns | extracted comparator |
 | Frozen code, model against transistors | ≤ 2 codes | 0 | 0 | 0 | 0 | model and extracted blocks |
+| Offset after a re-trim from the 27 °C code, follower at 0.45 V | ≤ 150 µV | −21.5 µV | −13.3 µV | −28.3 µV | +16.1 µV | extracted blocks |
+| Offset after a re-trim, mismatch samples 1 and 2 | ≤ 150 µV | −29.2 to +41.3 µV | −40.7 to +23.8 µV | −46.2 to +22.4 µV | −48.2 to −19.4 µV | extracted blocks |
+| Re-trim cycles from the `retrim` edge | ≤ 100 | 58 | 49 | 49 | 58 | extracted blocks |
+| Re-trim cycles, mismatch samples 1 and 2 | ≤ 100 | 49 to 58 | 49 to 58 | 49 to 58 | 58 to 67 | extracted blocks |
+| Code after a re-trim, model against transistors | ≤ 2 codes | 0 | 0 | 0 | 0 | model and extracted blocks |
 | Input-referred trim LSB, mean of both DACs | 26.7 µV to 40 µV at tt | 35.82 µV | 31.70 µV | 30.30 µV | 38.56 µV | model bench, extracted blocks |
 | DNL at the binary carries | ≤ 0.5 LSB at tt | 0.033 LSB | 0.053 LSB | 0.024 LSB | 0.023 LSB | model bench, extracted blocks |
 | Offset drift after a 27 °C trim (stretch) | ≤ 5 µV/°C | 0.96 µV/°C | | | | extracted blocks |
@@ -100,7 +111,7 @@ Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 
 
 A figure left blank is not judged at that corner, because the specification names one corner for it. The model bench's LSB and DNL rows are held at tt alone, and their figures at the other corners are printed by the same bench. The stretch row on the calibrated offset (at most 100 µV) holds at every corner. The offset rows at 0.2 V and 0.7 V are the project's own. The shift of the calibrated offset from 0.45 V to either end of the input range stays within 40 µV for the nominal circuit at every corner (−36.0 µV at ff_hot towards 0.2 V is the largest) and for every sample at tt, ss_cold and ss_hot, while six of the nine samples shift by 41 µV to 58 µV towards 0.2 V at ff_hot.
 
-The controller passes its self-checking bench around the model (16,409 cases, 0 failures) and its reset test in Icarus (0 outputs unknown after reset). Through the stock OpenROAD flow on sky130hd it has 57.709 ns of setup slack at the slow corner, 0.159 ns of hold slack at the fast corner with a 5% derate, and no routing, antenna or DRC violation, in 332 cells and 3,413 µm² (434 cells and 3,541 µm² with taps, fill and decaps).
+The re-trim rows at tt give the worse of the re-trims at −40 °C and 105 °C, and the stretch limit of 100 µV on the offset after a re-trim holds at every corner. The controller passes its self-checking bench around the model (16,426 cases, 0 failures) and its reset test in Icarus (0 outputs unknown after reset). Its re-trim sweep misses the 100-clock limit for a null that has moved by 12 LSB or more (16,387 of 65,919 re-trims), which the re-trim section explains. Through the stock OpenROAD flow on sky130hd it has 57.662 ns of setup slack at the slow corner, 0.145 ns of hold slack at the fast corner with a 5% derate, and no routing, antenna or DRC violation, in 681 cells and 6,412 µm² (a design area of 6,648 µm² with taps).
 
 ## Calibration sequence
 
@@ -117,6 +128,46 @@ The comparator's decision is sampled at the rising edge that starts the next ste
 ![Calibration of mismatch sample 2 at tt](calibration_tt.png)
 
 The plot shows the output about vcm, the trim code and the comparator decisions of mismatch sample 2 at tt, made by `make plot` at commit b019085, whose calibration of that sample gave the same figures as the run above (code −12, 100 cycles, −19.7 µV). From clock 335 the input steps to 0.2 V and then 0.7 V, which takes the output off the plot's scale.
+
+## Re-trim
+
+The calibrated offset moves with temperature (see the drift curve), so the controller keeps its code after a calibration and can re-trim from it. A re-trim runs the same nine-clock step as a calibration, but it starts from the present code with a step of 2 LSB, halves the step at each sign reversal and freezes after four steps of 1 LSB. A re-trim that reaches full scale ends with `range_err`, as a calibration does. The system can also store a code and load it at power-up in place of a full calibration.
+
+| Input | Effect |
+|---|---|
+| `retrim` | a rising edge while `done` is high starts a re-trim. An edge during the power-up wait is held until the wait ends. An edge while `cal` is high or `done` is low is ignored. |
+| `load`, `code_in` | while `load` is high and no calibration runs, `code_in` is copied into the code register and onto the DAC bits, and `done` is set. `load` is ignored while `cal` is high. |
+| `period` | k > 0 starts a re-trim 2^(k+9) clocks after `done` rose, or 2^(k+9) + 2 clocks after `load` fell at the pin, and again after each re-trim. 0 turns the timer off. |
+| `start` | a rising edge still runs a full calibration from code 0, and wins over a `retrim` edge on the same clock |
+
+`retrim` and `load` pass a two-flop synchroniser. `load` is a level and must be held high for at least three clocks, with `code_in` steady, and then released. While it stays high the stored code is copied again as soon as a re-trim ends. `start` must stay low when a stored code is used, because a `start` edge after the power-up wait clears the loaded code and calibrates from zero.
+
+| Event | Clock | Time at 5 MHz |
+|---|---|---|
+| `retrim` rises at the pin | 0 | 0 |
+| `cal` rises, the inputs are disconnected | 3 | 0.6 µs |
+| code frozen, `done` rises and `cal` falls, no change of the null | 49 | 9.8 µs |
+| the same, null moved by up to 6 LSB | at most 76 | 15.2 µs |
+| the same, null moved by up to 11.75 LSB | at most 94 | 18.8 µs |
+| next re-trim with `period` = k | 2^(k+9) after `done` | 205 µs (k = 1) to 3.36 s (k = 15) |
+
+The amplifier is off line while `cal` is high, which is at most 73 clocks (14.6 µs) for a drift of up to 6 LSB. A stored code that is loaded in the power-up wait, with `retrim` pulsed in the wait as well, gives a calibrated amplifier 137 clocks (27.4 µs) after reset release for a drift of up to 6 LSB, against 146 to 182 clocks for a full calibration in the sign-off runs. The clock counts come from the controller's bench (`make -C rtl bench`). A null that moves by 12 LSB or more is followed, but takes more than 100 clocks, because at most six steps of 2 LSB fit before the four fine steps.
+
+On the transistors the `retrim` testbench finds the 27 °C code of each corner's process and supply with the drift bench's trim search, loads it through `load` and `code_in` in the power-up wait, and pulses `retrim` after the wait at the corner's temperature. At tt it runs at −40 °C and at 105 °C, and the rows take the worse of the two.
+
+| Corner | Code at 27 °C | Offset with that code | Code after the re-trim | Offset after the re-trim | Cycles |
+|---|---|---|---|---|---|
+| tt, −40 °C | 0 | +51.1 µV | +2 | −21.5 µV | 49 |
+| tt, 105 °C | 0 | −73.2 µV | −2 | −4.8 µV | 58 |
+| ss_cold | +4 | +50.4 µV | +6 | −13.3 µV | 49 |
+| ss_hot | +4 | −28.2 µV | +4 | −28.3 µV | 49 |
+| ff_hot | −4 | −138.3 µV | −8 | +16.1 µV | 58 |
+
+Mismatch samples 1 and 2 re-trim to within −48.2 µV to +41.3 µV in 49 to 67 cycles at the four corners, from stored-code offsets as large as −202.6 µV (ff_hot). Run: the `retrim` bench in `make test` on a clean clone of commit 39e05ce.
+
+![Offset after a 27 C trim against temperature for 30 mismatch samples at tt, with the 27 C code held and with the code nearest the null at each temperature](retrim_drift.png)
+
+The curve shows the offset of 30 mismatch samples at tt from −40 °C to 105 °C, on the left with the code of a 27 °C trim held, and on the right with the code nearest the null at each temperature. The right-hand curves stand in for a re-trim at each temperature. They are not transient re-trims, but the codes that a static trim search over the codes around the 27 °C code finds at each temperature, and a re-trim freezes within 1 LSB of that null. With the 27 °C code held, 15 of the 30 samples pass 100 µV and five pass 150 µV at the ends of the range, the worst by −276.5 µV at 105 °C (sample 23). With the nearest code at each temperature every sample stays within 21.1 µV. The code moves by at most 8 LSB from its 27 °C value (sample 23), and the controller's bench re-trims a change of 8 LSB in at most 85 clocks. Run: `signoff sim datasheet/coifa_curves.toml retrim_drift --corner tt --samples 30` (`make curves`), commit 39e05ce.
 
 ## Typical characteristics
 
@@ -202,7 +253,7 @@ With the code of the 27 °C search held, the operating point is taken from −40
 | sample 1 | 0 | +21.6 µV, −3.9 µV, −23.3 µV | 0.38 µV/°C |
 | sample 2 | −13 | +116.7 µV, +16.2 µV, −125.9 µV | 1.82 µV/°C |
 
-Over the 30 samples at tt the drift spans 0.25 µV/°C to 3.59 µV/°C, against 0.47 µV/°C to 2.17 µV/°C before the first stage was resized for the input range. The cause of that rise has not been traced. The stretch limit of 5 µV/°C holds for every sample. The nominal circuit drifts by the first stage's own balance error, since its code is 0.
+Over the 30 samples at tt the drift spans 0.25 µV/°C to 3.59 µV/°C, against 0.47 µV/°C to 2.17 µV/°C before the first stage was resized for the input range. The cause of that rise has not been traced. The stretch limit of 5 µV/°C holds for every sample. The nominal circuit drifts by the first stage's own balance error, since its code is 0. The re-trim section shows the same 30 samples with the code held and with a new code at each temperature.
 
 Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt` (nominal) and `--samples 30`, commit b019085.
 

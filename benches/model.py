@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ngspice_run import BenchError, read_figures, run  # noqa: E402
+from ngspice_run import BenchError, bench_environment, read_figures, run  # noqa: E402
 from retrim import retrim_run  # noqa: E402
 
 ROOT = os.getcwd()
@@ -274,7 +274,7 @@ def print_bits(zero, weights_p, weights_n):
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist, directory, vdd, temperature = bench_environment("VDD", "TEMP")
 
     # trim bits
     zero, weights_p, weights_n = measure_bits()
@@ -321,8 +321,7 @@ def main():
     loaded = retrim_start(int(code))
     retrim_model_code, retrim_model_cycles, retrim_model_done, _ = run_model(
         parameters, "model_retrim", (f"+load={loaded}", "+retrim"))
-    retrim = retrim_run(loaded, float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
-                        os.environ["SIGNOFF_NETLIST"], ROOT, os.environ["SIGNOFF_DIR"])
+    retrim = retrim_run(loaded, temperature, header, netlist, ROOT, directory)
 
     print_bits(zero, weights_p, weights_n)
     print(f"lsb_uv = {(lsb_p + lsb_n) / 2 * 1e6:.3f}")

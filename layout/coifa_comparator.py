@@ -7,7 +7,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
 from devices import write_gds  # noqa: E402
-from devices import (Canvas, box, cut_array, label, mos, new_layout, rect,  # noqa: E402
+from devices import (Canvas, box, cut_array, label_ports, mos, new_layout, rect,  # noqa: E402
                      res_high_po, cap_mim, stack, tap, wire, SD, TAP_H)
 from stage1 import down_to, strap, unit_row  # noqa: E402
 
@@ -451,9 +451,7 @@ def port_point(name, b):
 def main(path="build/layout/coifa_comparator.gds"):
     ly, top = new_layout("coifa_comparator")
     ports = draw_comparator(top, ly)
-    c = Canvas(top)
-    for name, (metal, b) in ports.items():
-        label(c, metal, *port_point(name, b), name)
+    label_ports(top, ports, port_point)
     write_gds(ly, top, path)
 
 

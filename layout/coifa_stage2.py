@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import write_gds  # noqa: E402
-from devices import (Canvas, box, cap_mim, label, mos, new_layout, rect, res_high_po, stack,  # noqa: E402
+from devices import (Canvas, box, cap_mim, label_ports, mos, new_layout, rect, res_high_po, stack,  # noqa: E402
                      tap, wire, BAR_H, GATE_GAP, NWELL_NTAP, SD, TAP_H)
 
 # the stage-2 schematic's devices: type, total width, length, fingers (um)
@@ -125,8 +125,7 @@ def port_point(name, b):
 def main(path="build/layout/coifa_stage2.gds"):
     ly, top = new_layout("coifa_stage2")
     ports = draw_stage2(top)
-    for name, (metal, b) in ports.items():
-        label(Canvas(top), metal, *port_point(name, b), name)
+    label_ports(top, ports, port_point)
     write_gds(ly, top, path)
 
 

@@ -12,7 +12,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import write_gds  # noqa: E402
-from devices import Canvas, box, label, mos, new_layout, rect, stack, tap, wire, SD, TAP_H  # noqa: E402
+from devices import Canvas, box, label_ports, mos, new_layout, rect, stack, tap, wire, SD, TAP_H  # noqa: E402
 
 # the switch schematic's devices: type, total width, length, fingers (um)
 SIZES = {
@@ -301,8 +301,7 @@ def port_point(name, b):
 def main(path="build/layout/coifa_switches.gds"):
     ly, top = new_layout("coifa_switches")
     ports = draw_switches(top)
-    for name, (metal, b) in ports.items():
-        label(Canvas(top), metal, *port_point(name, b), name)
+    label_ports(top, ports, port_point)
     write_gds(ly, top, path)
 
 

@@ -133,6 +133,14 @@ def label(c, metal, x, y, text):
     c.cell.shapes(c.layer(metal, PIN_PURPOSE)).insert(db.DText(text, db.DTrans(p.x, p.y)))
 
 
+def label_ports(top, ports, point):
+    """A label on each port of a block's top cell: ports maps a name to (metal, box), and point(name, box)
+    gives the label's place on that metal."""
+    c = Canvas(top)
+    for name, (metal, b) in ports.items():
+        label(c, metal, *point(name, b), name)
+
+
 def cut_array(c, cut, b, enc=0.0):
     """As many cuts as fit in local box b less enc, centred; returns their bounding box."""
     size, space = CUT[cut][0], CUT[cut][1]

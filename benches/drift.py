@@ -115,11 +115,34 @@ TRIM_CONTROL = [
     "print offset",
 ]
 
-SWEEP_CONTROL = TRIM_CONTROL + [
-    f"dc temp {SWEEP[0]} {SWEEP[-1]} {SWEEP[1] - SWEEP[0]}",
-    "let offset = v(out) - v(inp)",
-    "wrdata sweep.dat offset",
-]
+
+
+def sweep_control(data):
+    return TRIM_CONTROL + [
+        f"dc temp {SWEEP[0]} {SWEEP[-1]} {SWEEP[1] - SWEEP[0]}",
+        "let offset = v(out) - v(inp)",
+        f"wrdata {data} offset",
+    ]
+
+
+def trim_term(offset_trim, offsets, zero_trim, zeros, trim_temp=TRIM_TEMP, sweep=SWEEP):
+    """Worst slope of the held code's own weight, the offset at the code less the offset at code 0."""
+    if sorted(zeros) != sorted(offsets):
+        raise BenchError("the sweeps at the held code and at code 0 cover other temperatures")
+    weights = {temp: offsets[temp] - zeros[temp] for temp in offsets}
+    return drift(offset_trim - zero_trim, weights, trim_temp, sweep)
+
+
+def swept(code, header, netlist, root, directory, name):
+    """Offset at 27 C and over the sweep, at a held code."""
+    _, figures = run(deck(code, sweep_control(f"{name}.dat"), header, netlist, root), name, directory,
+                     figures=("offset",))
+    path = os.path.join(directory, f"{name}.dat")
+    try:
+        with open(path) as handle:
+            return figures["offset"], read_sweep(handle.read(), path)
+    except OSError as error:
+        raise BenchError(str(error)) from error
 
 
 def trim_search(header, netlist, root, directory):
@@ -138,19 +161,17 @@ def main():
     try:
         header, netlist, directory = bench_environment()
         code, searched = trim_search(header, netlist, root, directory)
-        _, figures = run(deck(code, SWEEP_CONTROL, header, netlist, root), "sweep", directory, figures=("offset",))
-        offset_trim = figures["offset"]
+        offset_trim, offsets = swept(code, header, netlist, root, directory, "sweep")
         if abs(offset_trim - searched[code]) > REPEAT_TOLERANCE:
             raise BenchError(
                 f"held code {code} gives {offset_trim:.6e} V at {TRIM_TEMP} C, the search {searched[code]:.6e} V"
             )
-        path = os.path.join(directory, "sweep.dat")
-        try:
-            with open(path) as handle:
-                offsets = read_sweep(handle.read(), path)
-        except OSError as error:
-            raise BenchError(str(error)) from error
         slope, worst_temp = drift(offset_trim, offsets)
+
+        # the amplifier's own drift at code 0, and the drift of the held code's weight
+        zero_trim, zeros = (offset_trim, offsets) if code == 0 else swept(0, header, netlist, root, directory, "sweep_zero")
+        untrimmed, _ = drift(zero_trim, zeros)
+        weight = 0.0 if code == 0 else trim_term(offset_trim, offsets, zero_trim, zeros)[0]
     except BenchError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
@@ -165,6 +186,8 @@ def main():
     print(f"offset_hot_uv = {offsets[SWEEP[-1]] * 1e6:.3f}")
     print(f"worst_temp = {worst_temp}")
     print(f"uv_per_c = {slope * 1e6:.4f}")
+    print(f"untrimmed_uv_per_c = {untrimmed * 1e6:.4f}")
+    print(f"trim_uv_per_c = {weight * 1e6:.4f}")
     return 0
 
 

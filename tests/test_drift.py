@@ -87,6 +87,31 @@ class DriftTest(unittest.TestCase):
             drift.drift(4e-6, offsets)
 
 
+class TrimTermTest(unittest.TestCase):
+    def zeros(self, slope):
+        return {temp: 5e-6 + slope * (temp - 27) for temp in drift.SWEEP}
+
+    def test_weight_slope_apart_from_the_amplifier(self):
+        # a code of 20 LSB whose LSB grows by 0.1 nV/C a code, on an amplifier drifting 1 uV/C
+        zeros = self.zeros(1e-6)
+        offsets = {temp: zeros[temp] - 20 * (35e-6 + 0.1e-9 * (temp - 27)) for temp in drift.SWEEP}
+        slope, _ = drift.trim_term(5e-6 - 20 * 35e-6, offsets, 5e-6, zeros)
+        self.assertAlmostEqual(slope, 2e-9, delta=1e-15)
+        self.assertAlmostEqual(drift.drift(5e-6, zeros)[0], 1e-6, delta=1e-15)
+
+    def test_weight_and_amplifier_in_both_orders(self):
+        small, large = self.zeros(0.2e-6), self.zeros(2e-6)
+        self.assertAlmostEqual(drift.trim_term(5e-6, large, 5e-6, small)[0], 1.8e-6, delta=1e-15)
+        self.assertAlmostEqual(drift.trim_term(5e-6, small, 5e-6, large)[0], 1.8e-6, delta=1e-15)
+
+    def test_sweeps_of_other_temperatures_fail(self):
+        zeros = self.zeros(1e-6)
+        offsets = dict(zeros)
+        del offsets[105]
+        with self.assertRaises(drift.BenchError):
+            drift.trim_term(5e-6, offsets, 5e-6, zeros)
+
+
 class OutputTest(unittest.TestCase):
     def test_reads_the_sweep(self):
         offsets = {temp: 1e-6 * temp for temp in drift.SWEEP}

@@ -19,36 +19,23 @@ vgamma2 gamma2 0 {vdd}
 vgamma1 gamma1 0 0
 vgamma0 gamma0 0 {vdd}
 * retrim, load, period and code_in low: a power-up calibration with no stored code and no timer
-vlow low 0 0
+vretrim retrim 0 0
+vload load 0 0
+vperiod3 period3 0 0
+vperiod2 period2 0 0
+vperiod1 period1 0 0
+vperiod0 period0 0 0
+vcode_in8 code_in8 0 0
+vcode_in7 code_in7 0 0
+vcode_in6 code_in6 0 0
+vcode_in5 code_in5 0 0
+vcode_in4 code_in4 0 0
+vcode_in3 code_in3 0 0
+vcode_in2 code_in2 0 0
+vcode_in1 code_in1 0 0
+vcode_in0 code_in0 0 0
 
-* controller
-abits [clk rst_n start gamma2 gamma1 gamma0 comp low] [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp dlow] tobits
-.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-actrl [dclk drst_n dstart dgamma2 dgamma1 dgamma0 dcomp dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow] [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] ctrl
-.model ctrl d_cosim simulation="$ROOT/build/rtl/coifa_ctrl_cosim.so" delay=100p
-alevels [dcal dhold dstrobe dtrimp7 dtrimp6 dtrimp5 dtrimp4 dtrimp3 dtrimp2 dtrimp1 dtrimp0 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone drange_err] [c_cal c_hold c_strobe c_trimp7 c_trimp6 c_trimp5 c_trimp4 c_trimp3 c_trimp2 c_trimp1 c_trimp0 c_trimn7 c_trimn6 c_trimn5 c_trimn4 c_trimn3 c_trimn2 c_trimn1 c_trimn0 code8 code7 code6 code5 code4 code3 code2 code1 code0 done range_err] tolevels
-.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-
-* controller outputs reach the pins through kit buffers
-xbuf_cal c_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
-xbuf_hold c_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-xbuf_strobe c_strobe 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-xbuf_trimp0 c_trimp0 0 0 vdd vdd trimp0 sky130_fd_sc_hd__buf_2
-xbuf_trimp1 c_trimp1 0 0 vdd vdd trimp1 sky130_fd_sc_hd__buf_2
-xbuf_trimp2 c_trimp2 0 0 vdd vdd trimp2 sky130_fd_sc_hd__buf_2
-xbuf_trimp3 c_trimp3 0 0 vdd vdd trimp3 sky130_fd_sc_hd__buf_2
-xbuf_trimp4 c_trimp4 0 0 vdd vdd trimp4 sky130_fd_sc_hd__buf_2
-xbuf_trimp5 c_trimp5 0 0 vdd vdd trimp5 sky130_fd_sc_hd__buf_2
-xbuf_trimp6 c_trimp6 0 0 vdd vdd trimp6 sky130_fd_sc_hd__buf_2
-xbuf_trimp7 c_trimp7 0 0 vdd vdd trimp7 sky130_fd_sc_hd__buf_2
-xbuf_trimn0 c_trimn0 0 0 vdd vdd trimn0 sky130_fd_sc_hd__buf_2
-xbuf_trimn1 c_trimn1 0 0 vdd vdd trimn1 sky130_fd_sc_hd__buf_2
-xbuf_trimn2 c_trimn2 0 0 vdd vdd trimn2 sky130_fd_sc_hd__buf_2
-xbuf_trimn3 c_trimn3 0 0 vdd vdd trimn3 sky130_fd_sc_hd__buf_2
-xbuf_trimn4 c_trimn4 0 0 vdd vdd trimn4 sky130_fd_sc_hd__buf_2
-xbuf_trimn5 c_trimn5 0 0 vdd vdd trimn5 sky130_fd_sc_hd__buf_2
-xbuf_trimn6 c_trimn6 0 0 vdd vdd trimn6 sky130_fd_sc_hd__buf_2
-xbuf_trimn7 c_trimn7 0 0 vdd vdd trimn7 sky130_fd_sc_hd__buf_2
+.include controller.inc
 
 .control
 set num_threads=1

@@ -31,6 +31,9 @@ SHORT_STOP = RETRIM_RISE + SHORT_CLOCKS * CLOCK + SETTLED + WINDOW + 0.2e-6
 LONG_STOP = RETRIM_RISE + LONG_CLOCKS * CLOCK + SETTLED + WINDOW + 0.2e-6
 TIMEOUT_S = 900
 
+# the controller wiring is shared with the calibration deck, whose d_cosim path signoff completes
+ROOT_NAME = "$ROOT"
+
 # the stored code's offset in the transient must be the op's at the same temperature; a gap means
 # that the mismatch draws differ between the two decks or that the reference line has not settled
 LOADED_TOLERANCE = 5e-6
@@ -54,6 +57,19 @@ def microseconds(seconds):
     return f"{seconds * 1e6:.4f}u"
 
 
+def controller_wiring(root):
+    """The text of benches/controller.inc under root, with $ROOT replaced by root as signoff does in a deck."""
+    path = os.path.join(root, "benches", "controller.inc")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"controller wiring: {error}") from None
+    if ROOT_NAME not in text:
+        raise BenchError(f"{path} names no {ROOT_NAME}, so the controller library cannot be found")
+    return text.replace(ROOT_NAME, root)
+
+
 def retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data="retrim.dat"):
     """retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data="retrim.dat") -> deck text.
 
@@ -63,16 +79,7 @@ def retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data=
     """
     levels = code_in_levels(code)
     code_nodes = [f"code_in{bit}" for bit in range(8, -1, -1)]
-    controller_in = ["clk", "rst_n", "start", "gamma2", "gamma1", "gamma0", "comp", "retrim", "load"]
-    outputs = (
-        ["cal", "hold", "strobe"]
-        + [f"trimp{bit}" for bit in range(7, -1, -1)]
-        + [f"trimn{bit}" for bit in range(7, -1, -1)]
-    )
     code_out = [f"code{bit}" for bit in range(8, -1, -1)]
-
-    def digital(nodes):
-        return " ".join("d" + node for node in nodes)
 
     window_from, window_to = (microseconds(edge) for edge in LOADED_WINDOW)
     magnitude = " + ".join(f"{1 << bit}*v(code{bit})" for bit in range(8))
@@ -96,7 +103,10 @@ def retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data=
         "vgamma2 gamma2 0 {vdd}",
         "vgamma1 gamma1 0 0",
         "vgamma0 gamma0 0 {vdd}",
-        "vlow low 0 0",
+        "vperiod3 period3 0 0",
+        "vperiod2 period2 0 0",
+        "vperiod1 period1 0 0",
+        "vperiod0 period0 0 0",
         "",
         "* stored code, loaded in the wait; retrim after it",
         f"vload load 0 pwl(0 0 {microseconds(LOAD_RISE)} 0 {microseconds(LOAD_RISE + 1e-9)} {{vdd}}"
@@ -106,22 +116,7 @@ def retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data=
     ]
     lines += [f"v{node} {node} 0 {{{level}*vdd}}" for node, level in zip(code_nodes, levels)]
 
-    inputs = controller_in + code_nodes + ["low"]
-    cosim_in = controller_in + ["low"] * 4 + code_nodes
-    lines += [
-        "",
-        "* controller",
-        f"abits [{' '.join(inputs)}] [{digital(inputs)}] tobits",
-        ".model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p",
-        f"actrl [{digital(cosim_in)}] [{digital(['c_' + node for node in outputs] + code_out + ['done', 'range_err'])}] ctrl",
-        f'.model ctrl d_cosim simulation="{root}/build/rtl/coifa_ctrl_cosim.so" delay=100p',
-        f"alevels [{digital(['c_' + node for node in outputs] + code_out + ['done', 'range_err'])}]"
-        f" [{' '.join(['c_' + node for node in outputs] + code_out + ['done', 'range_err'])}] tolevels",
-        ".model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
-        "",
-        "* controller outputs reach the pins through kit buffers",
-    ]
-    lines += [f"xbuf_{node} c_{node} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2" for node in outputs]
+    lines += ["", controller_wiring(root)]
 
     saved = ["v(out)", "v(inp)", "v(vdd)", "v(retrim)", "v(cal)", "v(done)", "v(range_err)"]
     saved += [f"v({node})" for node in code_out]

@@ -1,11 +1,14 @@
 import os
 import re
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import retrim  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 CHECKS = """temperature = -40
 code_loaded = -3
@@ -49,9 +52,28 @@ class CodeInTest(unittest.TestCase):
                 retrim.code_in_levels(code)
 
 
+class WiringTest(unittest.TestCase):
+    def test_the_library_path_starts_at_the_root(self):
+        text = retrim.controller_wiring(ROOT)
+        self.assertIn(f'.model ctrl d_cosim simulation="{ROOT}/build/rtl/coifa_ctrl_cosim.so" ', text)
+        self.assertNotIn("$ROOT", text)
+
+    def test_a_missing_include_or_one_without_the_root_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaises(retrim.BenchError):
+                retrim.controller_wiring(root)
+            os.mkdir(os.path.join(root, "benches"))
+            with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
+                text = handle.read()
+            with open(os.path.join(root, "benches", "controller.inc"), "w") as handle:
+                handle.write(text.replace("$ROOT", "/elsewhere"))
+            with self.assertRaises(retrim.BenchError):
+                retrim.controller_wiring(root)
+
+
 class DeckTest(unittest.TestCase):
     def setUp(self):
-        self.deck = retrim.retrim_deck(-13, -40, "/h.spice", "/n.spice", "/root", data="cold.dat")
+        self.deck = retrim.retrim_deck(-13, -40, "/h.spice", "/n.spice", ROOT, data="cold.dat")
 
     def test_code_in_sources_carry_the_levels(self):
         for bit, level in zip(range(8, -1, -1), retrim.code_in_levels(-13)):
@@ -61,14 +83,23 @@ class DeckTest(unittest.TestCase):
         line = next(line for line in self.deck.splitlines() if line.startswith("actrl "))
         inputs = re.match(r"actrl \[([^]]*)\]", line).group(1).split()
         expected = ["dclk", "drst_n", "dstart", "dgamma2", "dgamma1", "dgamma0", "dcomp", "dretrim", "dload"]
-        expected += ["dlow"] * 4 + [f"dcode_in{bit}" for bit in range(8, -1, -1)]
+        expected += [f"dperiod{bit}" for bit in range(3, -1, -1)] + [f"dcode_in{bit}" for bit in range(8, -1, -1)]
         self.assertEqual(inputs, expected)
+
+    def test_every_controller_input_is_driven(self):
+        line = next(line for line in self.deck.splitlines() if line.startswith("abits "))
+        analog = re.match(r"abits \[([^]]*)\]", line).group(1).split()
+        self.assertEqual(len(analog), 22)
+        # comp comes from the amplifier
+        for node in analog:
+            if node != "comp":
+                self.assertRegex(self.deck, rf"\nv\w* {node} 0 ")
 
     def test_temperature_stop_and_data(self):
         self.assertIn("\n.temp -40\n", self.deck)
         self.assertIn(f"tran 1n {retrim.SHORT_STOP * 1e6:.4f}u 0 5n\n", self.deck)
         self.assertIn("wrdata cold.dat ", self.deck)
-        long_deck = retrim.retrim_deck(0, 105, "/h.spice", "/n.spice", "/root", stop=retrim.LONG_STOP)
+        long_deck = retrim.retrim_deck(0, 105, "/h.spice", "/n.spice", ROOT, stop=retrim.LONG_STOP)
         self.assertIn(f"tran 1n {retrim.LONG_STOP * 1e6:.4f}u 0 5n\n", long_deck)
 
     def test_stops_leave_the_window_after_the_limits(self):
@@ -120,7 +151,7 @@ class RerunTest(unittest.TestCase):
             return next(logs), {}
 
         with mock.patch.object(retrim, "run", fake_run):
-            read = retrim.retrim_run(-3, -40, "/h", "/n", "/root", "/run", "retrim_cold")
+            read = retrim.retrim_run(-3, -40, "/h", "/n", ROOT, "/run", "retrim_cold")
         self.assertEqual([name for name, _ in calls], ["retrim_cold", "retrim_cold_long"])
         self.assertIn(f"tran 1n {retrim.LONG_STOP * 1e6:.4f}u ", calls[1][1])
         self.assertEqual(read["code"], -1)
@@ -128,7 +159,7 @@ class RerunTest(unittest.TestCase):
     def test_a_long_run_that_never_ends_fails(self):
         with mock.patch.object(retrim, "run", lambda *arguments, **options: (UNFINISHED, {})):
             with self.assertRaises(retrim.BenchError):
-                retrim.retrim_run(-3, -40, "/h", "/n", "/root", "/run")
+                retrim.retrim_run(-3, -40, "/h", "/n", ROOT, "/run")
 
 
 class WorseTest(unittest.TestCase):

@@ -25,7 +25,7 @@ module coifa_ctrl (
   localparam int FULL_STEPS = 4;
   localparam int TIMER_BITS = 25;
   localparam int TIMER_SHIFT = 9;
-  localparam logic [2:0] RETRIM_SHIFT = 3'd1;
+  localparam logic [2:0] RETRIM_SHIFT = 3'd4;
   localparam logic [2:0] GAMMA_FLOOR = 3'd4;
   localparam logic signed [9:0] FULL_SCALE = 10'sd255;
 
@@ -122,10 +122,12 @@ module coifa_ctrl (
 
   // step decision
   logic               settling;
+  logic               retrimming;
   logic [3:0]         phase;
   logic [2:0]         shift;
   logic               decided;
   logic               previous;
+  logic [1:0]         earlier;
   logic [4:0]         steps;
   logic [2:0]         fine_steps;
   logic [2:0]         full_steps;
@@ -139,6 +141,7 @@ module coifa_ctrl (
   logic [2:0]         next_fine;
   logic [2:0]         next_full;
   logic [4:0]         next_steps;
+  logic               steady;
   logic               converged;
   logic               stuck;
   logic               expired;
@@ -146,7 +149,7 @@ module coifa_ctrl (
 
   assign decide     = cal && !settling && phase == 4'(STEP_CLOCKS - 1);
   assign reversal   = decided && comp != previous;
-  assign next_shift = reversal && shift != 3'd0 ? shift - 3'd1 : shift;
+  assign next_shift = (reversal || retrimming) && shift != 3'd0 ? shift - 3'd1 : shift;
   assign delta      = 10'sd1 <<< next_shift;
   assign sum        = comp ? weight + delta : weight - delta;
 
@@ -159,10 +162,14 @@ module coifa_ctrl (
       next_weight = sum;
 
   // a step counts as fine when its own update used 1 LSB, and as full when it ended at either full scale
-  assign next_fine  = next_shift == 3'd0 ? fine_steps + 3'd1 : fine_steps;
+  assign next_fine  = next_shift == 3'd0 && fine_steps != 3'(FINE_STEPS) ? fine_steps + 3'd1 : fine_steps;
   assign next_full  = next_weight == FULL_SCALE || next_weight == -FULL_SCALE ? full_steps + 3'd1 : 3'd0;
   assign next_steps = steps + 5'd1;
-  assign converged  = next_fine == 3'(FINE_STEPS);
+
+  // a re-trim freezes only once its last four decisions, all of 1 LSB, hold a reversal, so that a
+  // null beyond the search's reach is not frozen on the way to it
+  assign steady     = {earlier, previous, comp} == 4'b0000 || {earlier, previous, comp} == 4'b1111;
+  assign converged  = next_fine == 3'(FINE_STEPS) && !(retrimming && steady);
   assign stuck      = next_full == 3'(FULL_STEPS);
   assign expired    = next_steps == 5'(STEP_LIMIT);
 
@@ -177,10 +184,12 @@ module coifa_ctrl (
       cal        <= 1'b0;
       hold       <= 1'b0;
       settling   <= 1'b0;
+      retrimming <= 1'b0;
       phase      <= '0;
       shift      <= '0;
       decided    <= 1'b0;
       previous   <= 1'b0;
+      earlier    <= '0;
       steps      <= '0;
       fine_steps <= '0;
       full_steps <= '0;
@@ -191,8 +200,10 @@ module coifa_ctrl (
       cal        <= 1'b1;
       hold       <= 1'b1;  // high through the settling clock and clock 0 of the first step
       settling   <= 1'b1;
+      retrimming <= !launch;
       phase      <= '0;
-      // a calibration starts from zero with the step of gamma0, a re-trim from the present code with 2 LSB
+      // a calibration starts from zero with the step of gamma0; a re-trim starts from the present code
+      // one halving above 8 LSB, because it halves on every decision, the first included
       shift      <= launch ? (gamma0 < GAMMA_FLOOR ? GAMMA_FLOOR : gamma0) : RETRIM_SHIFT;
       decided    <= 1'b0;
       steps      <= '0;
@@ -214,6 +225,7 @@ module coifa_ctrl (
         shift      <= next_shift;
         decided    <= 1'b1;
         previous   <= comp;
+        earlier    <= {earlier[0], previous};
         steps      <= next_steps;
         fine_steps <= next_fine;
         full_steps <= next_full;

@@ -516,9 +516,12 @@ module coifa_ctrl_bench;
 
   // re-trim from a loaded code
   localparam int RETRIM_CLOCKS = 100;
+  localparam int RETRIM_STEP = 8;
+  localparam int RETRIM_LIMIT_CLOCKS = 4 + 27 * 9;
   localparam int DRIFT_QUARTERS = 24;
   localparam int CHANGE_QUARTERS = 64;
-  localparam int CHANGES = 2 * CHANGE_QUARTERS + 1;
+  localparam int REACH_QUARTERS = 160;
+  localparam int CHANGES = 2 * REACH_QUARTERS + 1;
   localparam logic [8:0] NEGATIVE_ZERO = 9'h100;
 
   function automatic logic [8:0] sign_magnitude(int value);
@@ -589,25 +592,59 @@ module coifa_ctrl_bench;
     return "";
   endfunction
 
+  // past the sweep, a re-trim must freeze within 1 LSB or end with range_err inside the step limit;
+  // a null past full scale may end with range_err at the step limit before the code reaches full scale
+  function automatic string reach_problem(result_t result, real null_code);
+    if (!result.done || result.done_clock < 0)
+      return $sformatf("no done, %s", describe(result));
+    if (result.done_clock > RETRIM_LIMIT_CLOCKS)
+      return $sformatf("done on edge %0d after retrim, past the step limit", result.done_clock);
+    if ((null_code > 255.0 || null_code < -255.0) && !result.range_err)
+      return $sformatf("no range_err for a null past full scale, %s", describe(result));
+    if (!result.range_err && distance(result.code, null_code) > 1.0)
+      return $sformatf("code %0d is more than 1 LSB from the null %.2f without range_err", result.code, null_code);
+    return "";
+  endfunction
+
   int  retrim_cases = 0;
   int  retrim_misses = 0;
   real retrim_reach = CHANGE_QUARTERS / 4.0;
+  int  reach_cases = 0;
+  int  reach_breaks = 0;
+  int  reach_errors = 0;
   int  retrim_sweep_file;
   int  retrim_misses_file;
 
-  // every loaded code against every change of the null up to 16 LSB; only a miss within the
-  // drift of 6 LSB counts as a failure, and the misses beyond it are counted and recorded
+  function automatic int longest_within(int quarters, input int longest[CHANGES]);
+    int clocks = 0;
+    for (int index = REACH_QUARTERS - quarters; index <= REACH_QUARTERS + quarters; index++)
+      if (longest[index] > clocks)
+        clocks = longest[index];
+    return clocks;
+  endfunction
+
+  function automatic int longest_at(int quarters, input int longest[CHANGES]);
+    return longest[REACH_QUARTERS + quarters] > longest[REACH_QUARTERS - quarters]
+           ? longest[REACH_QUARTERS + quarters] : longest[REACH_QUARTERS - quarters];
+  endfunction
+
+  // every loaded code against every change of the null up to 40 LSB; within 16 LSB a miss counts
+  // for the sweep's row and, within the drift of 6 LSB, as a failure as well; past 16 LSB every
+  // break of the reach rule is a failure
   task automatic retrim_sweep();
     result_t result;
     real     change;
     real     null_code;
     string   problem;
+    bit      in_sweep;
     int      misses[CHANGES];
+    int      errors[CHANGES];
     int      longest[CHANGES];
     int      longest_full[CHANGES];
 
     for (int index = 0; index < CHANGES; index++) begin
       misses[index]       = 0;
+      errors[index]       = 0;
       longest[index]      = 0;
       longest_full[index] = 0;
     end
@@ -615,8 +652,9 @@ module coifa_ctrl_bench;
     for (int present = -255; present <= 255; present++) begin
       reset_idle();
       for (int index = 0; index < CHANGES; index++) begin
-        change    = (index - CHANGE_QUARTERS) / 4.0;
+        change    = (index - REACH_QUARTERS) / 4.0;
         null_code = present + change;
+        in_sweep  = index >= REACH_QUARTERS - CHANGE_QUARTERS && index <= REACH_QUARTERS + CHANGE_QUARTERS;
         offset_v  = null_code * LSB;
         load_code(sign_magnitude(present));
         if (!loaded(present)) begin
@@ -624,19 +662,33 @@ module coifa_ctrl_bench;
           result  = empty_result();
         end else begin
           run_retrim(result);
-          problem = retrim_problem(result, null_code);
+          problem = in_sweep ? retrim_problem(result, null_code) : reach_problem(result, null_code);
         end
-        retrim_cases++;
 
-        if (problem != "") begin
-          retrim_misses++;
-          misses[index]++;
-          if (change < retrim_reach && -change < retrim_reach)
-            retrim_reach = change < 0.0 ? -change : change;
-          if (index >= CHANGE_QUARTERS - DRIFT_QUARTERS && index <= CHANGE_QUARTERS + DRIFT_QUARTERS) begin
-            $display("miss re-trim from %0d, change %.2f LSB: %s", present, change, problem);
+        if (in_sweep) begin
+          retrim_cases++;
+          if (problem != "") begin
+            retrim_misses++;
+            if (change < retrim_reach && -change < retrim_reach)
+              retrim_reach = change < 0.0 ? -change : change;
+            if (index >= REACH_QUARTERS - DRIFT_QUARTERS && index <= REACH_QUARTERS + DRIFT_QUARTERS) begin
+              $display("miss re-trim from %0d, change %.2f LSB: %s", present, change, problem);
+              failures++;
+            end
+          end
+        end else begin
+          reach_cases++;
+          if (problem != "") begin
+            // one line for each change, so that a broken rule does not flood the log
+            if (misses[index] == 0)
+              $display("miss re-trim from %0d, change %.2f LSB: %s", present, change, problem);
+            reach_breaks++;
             failures++;
           end
+        end
+
+        if (problem != "") begin
+          misses[index]++;
           if (retrim_misses_file != 0)
             $fdisplay(retrim_misses_file, "%0d,%.2f,%0d,%0d,%0d,%0d", present, change, result.code,
                       result.done_clock, result.done, result.range_err);
@@ -645,18 +697,101 @@ module coifa_ctrl_bench;
         if (null_code > 255.0 || null_code < -255.0) begin
           if (result.done_clock > longest_full[index])
             longest_full[index] = result.done_clock;
-        end else if (result.done_clock > longest[index]) begin
-          longest[index] = result.done_clock;
+        end else begin
+          if (result.range_err)
+            errors[index]++;
+          if (result.done_clock > longest[index])
+            longest[index] = result.done_clock;
         end
       end
     end
 
     for (int index = 0; index < CHANGES; index++) begin
-      $display("retrim change %.2f LSB: 511 codes, %0d misses, clocks at most %0d in range, %0d at full scale",
-               (index - CHANGE_QUARTERS) / 4.0, misses[index], longest[index], longest_full[index]);
+      if (index < REACH_QUARTERS - CHANGE_QUARTERS || index > REACH_QUARTERS + CHANGE_QUARTERS)
+        reach_errors += errors[index];
+      $display("retrim change %.2f LSB: 511 codes, %0d misses, %0d range_err in range, clocks at most %0d in range, %0d at full scale",
+               (index - REACH_QUARTERS) / 4.0, misses[index], errors[index], longest[index], longest_full[index]);
       if (retrim_sweep_file != 0)
-        $fdisplay(retrim_sweep_file, "%.2f,511,%0d,%0d,%0d", (index - CHANGE_QUARTERS) / 4.0, misses[index],
-                  longest[index], longest_full[index]);
+        $fdisplay(retrim_sweep_file, "%.2f,511,%0d,%0d,%0d,%0d", (index - REACH_QUARTERS) / 4.0, misses[index],
+                  errors[index], longest[index], longest_full[index]);
+    end
+    $display("retrim longest in range: %0d clocks with no change, %0d within 6 LSB, %0d within 16 LSB, %0d at 20 LSB",
+             longest_within(0, longest), longest_within(DRIFT_QUARTERS, longest),
+             longest_within(CHANGE_QUARTERS, longest), longest_at(80, longest));
+    $display("retrim reach: %0d re-trims past 16 LSB, %0d with range_err in range, %0d breaks", reach_cases,
+             reach_errors, reach_breaks);
+  endtask
+
+  // codes after each step of a re-trim, from the retrim edge until done
+  task automatic trace_retrim(output result_t result, output int path[$]);
+    int last;
+
+    path = {};
+    tick_with(start, 1'b1, load);
+    result = empty_result();
+    last   = signed_code();
+    for (int clock = 1; clock <= CLOCK_LIMIT && result.done_clock < 0; clock++) begin
+      if (clock == 4)
+        tick_with(start, 1'b0, load);
+      else
+        tick();
+      observe(result, clock);
+      if (signed_code() != last) begin
+        path.push_back(signed_code());
+        last = signed_code();
+      end
+    end
+  endtask
+
+  function automatic string show_path(int path[$]);
+    string text = "";
+    foreach (path[step])
+      text = {text, $sformatf(" %0d", path[step])};
+    return text;
+  endfunction
+
+  // the search halves after every decision, and four 1-LSB steps freeze only with a reversal among them
+  task automatic retrim_rule();
+    result_t result;
+    int      path[$];
+    int      search[4] = '{8, 12, 14, 15};
+
+    begin_case("re-trim from 40 with the null unmoved at 40.25");
+    reset_idle();
+    offset_v = 40.25 * LSB;
+    load_code(sign_magnitude(40));
+    trace_retrim(result, path);
+    expect_that(path.size() >= 4 && path[0] == 48 && path[1] == 44 && path[2] == 42 && path[3] == 41,
+                $sformatf("codes%s, expected 48 44 42 41 first", show_path(path)));
+    expect_that(result.done_clock == 4 + 9 * 7 && !result.range_err && distance(result.code, 40.25) <= 1.0,
+                $sformatf("%s, done on edge %0d, expected within 1 LSB on edge %0d", describe(result),
+                          result.done_clock, 4 + 9 * 7));
+    end_case();
+
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      begin_case($sformatf("re-trim from 0 to a null at %.2f", sign * 19.75));
+      reset_idle();
+      offset_v = sign * 19.75 * LSB;
+      load_code(sign_magnitude(0));
+      trace_retrim(result, path);
+      for (int step = 0; step < 4; step++)
+        expect_that(path.size() > step && path[step] == sign * search[step],
+                    $sformatf("codes%s, expected %0d after step %0d", show_path(path), sign * search[step], step + 1));
+      expect_that(result.done_clock == 4 + 9 * 10 && !result.range_err && distance(result.code, sign * 19.75) <= 1.0,
+                  $sformatf("%s, done on edge %0d, expected within 1 LSB on edge %0d", describe(result),
+                            result.done_clock, 4 + 9 * 10));
+      end_case();
+
+      // 27 steps reach 38 LSB without a reversal, so the limit ends the re-trim with range_err
+      begin_case($sformatf("re-trim from %0d to a null at %.2f", sign * 100, sign * 140.25));
+      offset_v = sign * 140.25 * LSB;
+      load_code(sign_magnitude(sign * 100));
+      trace_retrim(result, path);
+      expect_that(result.done && result.range_err && result.code == sign * 138
+                  && result.done_clock == RETRIM_LIMIT_CLOCKS,
+                  $sformatf("%s, done on edge %0d, expected code %0d with range_err on edge %0d", describe(result),
+                            result.done_clock, sign * 138, RETRIM_LIMIT_CLOCKS));
+      end_case();
     end
   endtask
 
@@ -670,9 +805,9 @@ module coifa_ctrl_bench;
     expect_that(loaded(40), $sformatf("load gave code %0d, done %0d, range_err %0d", signed_code(), done, range_err));
     run_retrim(result);
     expect_that(result.cal_clock == 3, $sformatf("cal rose on edge %0d after retrim, expected 3", result.cal_clock));
-    expect_that(result.start_code == 40 && result.first_move == 42,
-                $sformatf("started at %0d and first moved to %0d, expected 40 and 42", result.start_code,
-                          result.first_move));
+    expect_that(result.start_code == 40 && result.first_move == 40 + RETRIM_STEP,
+                $sformatf("started at %0d and first moved to %0d, expected 40 and %0d", result.start_code,
+                          result.first_move, 40 + RETRIM_STEP));
     expect_that(retrim_problem(result, 43.5) == "", retrim_problem(result, 43.5));
     end_case();
   endtask
@@ -783,8 +918,8 @@ module coifa_ctrl_bench;
       run_retrim(result);
       expect_that(result.done && result.range_err && result.code == sign * 255,
                   $sformatf("%s, expected code %0d with range_err", describe(result), sign * 255));
-      expect_that(result.done_clock == 4 + 9 * 6, $sformatf("done on edge %0d, expected %0d", result.done_clock,
-                                                              4 + 9 * 6));
+      expect_that(result.done_clock == 4 + 9 * 4, $sformatf("done on edge %0d, expected %0d (four steps at full scale)",
+                                                              result.done_clock, 4 + 9 * 4));
       end_case();
 
       begin_case($sformatf("re-trim from %0d to a null at %.2f", sign * 255, sign * 255.25));
@@ -957,9 +1092,9 @@ module coifa_ctrl_bench;
     expect_that(code == 9'd0 && trimp == 8'd0 && trimn == 8'd0 && done && !range_err,
                 $sformatf("code %b, trimp %0d, trimn %0d, done %0d", code, trimp, trimn, done));
     run_retrim(result);
-    expect_that(result.start_code == 0 && result.first_move == 2,
-                $sformatf("started at %0d and first moved to %0d, expected 0 and 2", result.start_code,
-                          result.first_move));
+    expect_that(result.start_code == 0 && result.first_move == RETRIM_STEP,
+                $sformatf("started at %0d and first moved to %0d, expected 0 and %0d", result.start_code,
+                          result.first_move, RETRIM_STEP));
     expect_that(retrim_problem(result, 3.0) == "", retrim_problem(result, 3.0));
     end_case();
   endtask
@@ -982,7 +1117,7 @@ module coifa_ctrl_bench;
       $fdisplay(summary_file, "gamma0,offsets,misses,max_cycles,max_code_error_lsb");
       $fdisplay(histogram_file, "gamma0,cycles,offsets");
       $fdisplay(misses_file, "gamma0,offset_lsb,code,cycles,done,range_err");
-      $fdisplay(retrim_sweep_file, "change_lsb,codes,misses,max_clocks_in_range,max_clocks_full_scale");
+      $fdisplay(retrim_sweep_file, "change_lsb,codes,misses,range_errs_in_range,max_clocks_in_range,max_clocks_full_scale");
       $fdisplay(retrim_misses_file, "present_code,change_lsb,code,clocks,done,range_err");
     end
 
@@ -1005,6 +1140,7 @@ module coifa_ctrl_bench;
     load_while_cal();
     retrim_without_done();
     load_negative_zero();
+    retrim_rule();
     retrim_sweep();
 
     if (summary_file != 0) begin

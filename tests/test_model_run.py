@@ -111,10 +111,10 @@ class RunnerTest(unittest.TestCase):
             self.assertEqual((figures["done"], figures["range_err"]), (1, 0), f"loaded {loaded}")
 
     def test_retrim_cycles(self):
-        # three clocks to the launch and a settling clock, then steps of nine clocks: five from the null,
-        # eight from 6 LSB off
-        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=-12", "+retrim"))["cycles"], 4 + 5 * 9)
-        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=-18", "+retrim"))["cycles"], 4 + 8 * 9)
+        # three clocks to the launch and a settling clock, then steps of nine clocks: seven from the null
+        # and from 6 LSB off, the search of four steps and three more of 1 LSB
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=-12", "+retrim"))["cycles"], 4 + 7 * 9)
+        self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=-18", "+retrim"))["cycles"], 4 + 7 * 9)
 
     def test_retrim_ignores_gamma0(self):
         for gamma0 in ("0", "7"):
@@ -129,9 +129,9 @@ class RunnerTest(unittest.TestCase):
             self.assertIn(self.figures(self.run_values(values, f"+load={loaded}", "+retrim"))["code"], (11, 12))
 
     def test_retrim_from_full_scale_runs_out_of_steps(self):
-        # 27 steps of 2 LSB cannot reach a null 267 LSB away
+        # the search and 23 more steps of 1 LSB move the code by 38 LSB, short of a null 267 LSB away
         self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=255", "+retrim")),
-                         {"code": 201, "cycles": 4 + 27 * 9, "done": 1, "range_err": 1})
+                         {"code": 255 - 38, "cycles": 4 + 27 * 9, "done": 1, "range_err": 1})
 
     # inputs that must fail
     def test_bad_load_values(self):

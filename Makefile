@@ -12,7 +12,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records retrim-attempts flow curves clean
+.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records flow curves clean
 
 all: cosim
 
@@ -130,23 +130,6 @@ model-records:
 	{ echo "# made by make model-records from $(RECORD_SAMPLES) mismatch samples of the weights bench at tt"; \
 	  cat $(RECORD_RUNS)/dac_worst.txt; } >$(RECORDS)/dac_linearity_worst.txt
 	@cat $(RECORDS)/controller_bench.txt $(RECORDS)/dac_linearity_summary.csv $(RECORDS)/dac_linearity_worst.txt
-
-# the re-trim sweep of the controller's bench with each step rule of doc/records/retrim_reach applied
-# to a copy of the RTL, kept out of CI; the rule as built is recorded by model-records
-ATTEMPTS := doc/records/retrim_reach
-ATTEMPT_RUNS := build/attempts
-
-retrim-attempts:
-	rm -rf $(ATTEMPT_RUNS)
-	for patch in $(ATTEMPTS)/*.patch; do \
-	  name=$$(basename $$patch .patch); copy=$(ATTEMPT_RUNS)/$$name; \
-	  mkdir -p $$copy/records && cp -r rtl model $$copy/ && patch -s -p1 -d $$copy <$$patch || exit 1; \
-	  $(MAKE) -s -C $$copy/rtl bench BENCH_ARGS=+record=$(CURDIR)/$$copy/records >$$copy/bench.log 2>&1; \
-	  grep -q '^retrim_misses = ' $$copy/bench.log || { tail -n 20 $$copy/bench.log; exit 1; }; \
-	  { echo "# made by make retrim-attempts from the re-trim sweep of make -C rtl bench with $$name.patch applied"; \
-	    grep -E '^retrim_(cases|misses) = ' $$copy/bench.log | sed 's/^/# /'; \
-	    cat $$copy/records/retrim_sweep.csv; } >$(ATTEMPTS)/$$name.csv || exit 1; \
-	done
 
 # the controller through the stock OpenROAD flow, into build/flow
 flow:

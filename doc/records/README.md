@@ -1,6 +1,6 @@
 # Model records
 
-These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller, and with the `weights` bench on the transistors. Once the bench is built the controller's sweeps take about 20 s and the 30 mismatch samples of the weights bench about 2 minutes on 2 cores, and they are kept out of CI. Each file names the command that made it in its first line.
+These records are made by `make model-records` with the real-number model (`model/coifa_model.sv`) and the unchanged controller, and with the `weights` bench on the transistors. Once the bench is built the controller's sweeps take about 25 s and the 30 mismatch samples of the weights bench about 2 minutes on 2 cores, and they are kept out of CI. Each file names the command that made it in its first line.
 
 ## Calibration sweep
 
@@ -17,18 +17,18 @@ A case is missed when the calibration ends without `done`, raises `range_err`, f
 
 ## Re-trim sweep
 
-The same bench loads each code from −255 to +255 and re-trims it with the null moved by −16 LSB to +16 LSB in quarter steps, 65,919 re-trims. A re-trim is missed when it ends without `done`, raises `range_err` inside the range, freezes more than 1 LSB from the new null, or takes more than 100 clocks from the `retrim` edge. A null beyond full scale must end at full scale with `range_err`. Every change up to 11.75 LSB passes, and from 12 LSB on the starting step of 2 LSB needs more than 100 clocks (see the design note on the re-trim reach).
+The same bench loads each code from −255 to +255 and re-trims it with the null moved by −40 LSB to +40 LSB in quarter steps, 164,031 re-trims. Within 16 LSB (65,919 re-trims, the row `retrim_sweep`) a re-trim is missed when it ends without `done`, raises `range_err` inside the range, freezes more than 1 LSB from the new null, or takes more than 100 clocks from the `retrim` edge, and a null beyond full scale must end at full scale with `range_err`. Past 16 LSB a re-trim must end within the 27-step limit (247 clocks) either frozen within 1 LSB of the null or with `range_err`, and every other ending is a failure of the bench. Every re-trim within 16 LSB freezes within 1 LSB in at most 67 clocks. Past 16 LSB none fails, every change up to 36.75 LSB freezes within 1 LSB, and from 37 LSB on the step limit ends most re-trims with `range_err`.
 
 | File | Contents |
 |---|---|
-| `retrim_sweep.csv` | for each change of the null, the codes, the misses and the most clocks, in range and at full scale |
+| `retrim_sweep.csv` | for each change of the null, the codes, the misses, the re-trims with `range_err` while the null is in range, and the most clocks, in range and at full scale |
 
-`make retrim-attempts` runs the same sweep with each patch of `retrim_reach/` applied to a copy of the controller, two step rules that were tried and not kept, and writes the sweep of each beside its patch. A starting step of 4 LSB misses 495 re-trims, every one at a change of exactly 16 LSB, and a step that doubles up to 8 LSB until the first reversal misses 16,387, from a change of 6.25 LSB on. The design note on the re-trim reach compares the three rules.
+The records in `retrim_reach/` are the history of the second release's re-trim rule, which started at 2 LSB and halved only at a reversal. Each patch there is a step rule that was tried and not kept, made against `rtl/coifa_ctrl.sv` as it stood from commit a1a937a to commit 44f4079, and each sweep was made with the bench of that time (`make retrim-attempts`). A starting step of 4 LSB missed 495 re-trims, every one at a change of exactly 16 LSB, and a step that doubled up to 8 LSB until the first reversal missed 16,387, from a change of 6.25 LSB on. The target was retired with the third release's rule, since the patches no longer apply to the present controller. The design note on the re-trim reach compares the rules.
 
 | File | Contents |
 |---|---|
-| `retrim_reach/start_4_lsb.patch`, `retrim_reach/doubling_step.patch` | the two step rules, as patches to `rtl/coifa_ctrl.sv` |
-| `retrim_reach/start_4_lsb.csv`, `retrim_reach/doubling_step.csv` | their re-trim sweeps, as `retrim_sweep.csv` |
+| `retrim_reach/start_4_lsb.patch`, `retrim_reach/doubling_step.patch` | the two step rules, as patches to the controller of commit a1a937a |
+| `retrim_reach/start_4_lsb.csv`, `retrim_reach/doubling_step.csv` | their re-trim sweeps, in the columns of that time's `retrim_sweep.csv` |
 
 ## DAC linearity
 

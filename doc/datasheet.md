@@ -131,7 +131,7 @@ The plot shows the output about vcm, the trim code and the comparator decisions 
 
 ## Re-trim
 
-The calibrated offset moves with temperature (see the drift curve), so the controller keeps its code after a calibration and can re-trim from it. A re-trim runs the same nine-clock step as a calibration, but it starts from the present code with a step of 2 LSB, halves the step at each sign reversal and freezes after four steps of 1 LSB. A re-trim that reaches full scale ends with `range_err`, as a calibration does. The system can also store a code and load it at power-up in place of a full calibration.
+The calibrated offset moves with temperature (see the drift curve), so the controller keeps its code after a calibration and can re-trim from it. A re-trim runs the same nine-clock step as a calibration from the present code. Its step starts at 8 LSB and halves after every decision down to 1 LSB, and the code freezes after four consecutive steps of 1 LSB whose decisions hold at least one sign reversal. The first four steps search 15 LSB either way, and the steps of 1 LSB that follow carry the code further until it crosses the null. A re-trim ends with `range_err` when the code stays at full scale for four steps or when 27 steps pass without a freeze, as a calibration does. The system can also store a code and load it at power-up in place of a full calibration.
 
 | Input | Effect |
 |---|---|
@@ -146,28 +146,31 @@ The calibrated offset moves with temperature (see the drift curve), so the contr
 |---|---|---|
 | `retrim` rises at the pin | 0 | 0 |
 | `cal` rises, the inputs are disconnected | 3 | 0.6 µs |
-| code frozen, `done` rises and `cal` falls, no change of the null | 49 | 9.8 µs |
-| the same, null moved by up to 6 LSB | at most 76 | 15.2 µs |
-| the same, null moved by up to 11.75 LSB | at most 94 | 18.8 µs |
+| code frozen, `done` rises and `cal` falls, null unmoved or moved by up to 16 LSB | at most 67 | 13.4 µs |
+| the same, null moved by 20 LSB | at most 103 | 20.6 µs |
+| the same, null moved by up to 36.75 LSB | at most 247 | 49.4 µs |
+| `done` and `range_err` rise, null moved by 37.25 LSB or more | at most 247 | 49.4 µs |
 | next re-trim with `period` = k | 2^(k+9) after `done` | 205 µs (k = 1) to 3.36 s (k = 15) |
 
-The amplifier is off line while `cal` is high, which is at most 73 clocks (14.6 µs) for a drift of up to 6 LSB. A stored code that is loaded in the power-up wait, with `retrim` pulsed in the wait as well, gives a calibrated amplifier 137 clocks (27.4 µs) after reset release for a drift of up to 6 LSB, against 146 to 182 clocks for a full calibration in the sign-off runs. The clock counts come from the controller's bench (`make -C rtl bench`). A null that moves by 12 LSB or more is followed, but takes more than 100 clocks, because at most six steps of 2 LSB fit before the four fine steps.
+The amplifier is off line while `cal` is high, which is at most 64 clocks (12.8 µs) whether the null has stayed put or moved by up to 16 LSB. A stored code that is loaded in the power-up wait, with `retrim` pulsed in the wait as well, gives a calibrated amplifier 128 clocks (25.6 µs) after reset release for a change of up to 16 LSB, against 146 to 182 clocks for a full calibration in the sign-off runs. The clock counts come from the controller's bench (`make -C rtl bench`), which re-trims every code with the null moved by up to 40 LSB in quarter steps. A change of exactly 37 LSB ends either way, depending on the code.
+
+`range_err` after a re-trim means that the null has moved further than a re-trim can follow, or beyond full scale, and the code that it leaves is the last one reached, not a trimmed one. The system must then pulse `start`, which calibrates from code 0 with the full search. A `range_err` from that calibration means that the offset lies beyond the trim range.
 
 On the transistors the `retrim` testbench finds the 27 °C code of each corner's process and supply with the drift bench's trim search, loads it through `load` and `code_in` in the power-up wait, and pulses `retrim` after the wait at the corner's temperature. At tt it runs at −40 °C and at 105 °C, and the rows take the worse of the two.
 
 | Corner | Code at 27 °C | Offset with that code | Code after the re-trim | Offset after the re-trim | Cycles |
 |---|---|---|---|---|---|
-| tt, −40 °C | 0 | +51.1 µV | +2 | −21.5 µV | 49 |
-| tt, 105 °C | 0 | −73.2 µV | −2 | −4.8 µV | 58 |
-| ss_cold | +4 | +50.4 µV | +6 | −13.3 µV | 49 |
-| ss_hot | +4 | −28.2 µV | +4 | −28.3 µV | 49 |
-| ff_hot | −4 | −138.3 µV | −8 | +16.1 µV | 58 |
+| tt, −40 °C | 0 | +51.1 µV | +2 | −21.5 µV | 67 |
+| tt, 105 °C | 0 | −73.2 µV | −2 | −4.8 µV | 67 |
+| ss_cold | +4 | +50.4 µV | +6 | −13.3 µV | 67 |
+| ss_hot | +4 | −28.2 µV | +4 | −28.3 µV | 67 |
+| ff_hot | −4 | −138.3 µV | −8 | +16.1 µV | 67 |
 
-Mismatch samples 1 and 2 re-trim to within −48.2 µV to +41.3 µV in 49 to 67 cycles at the four corners, from stored-code offsets as large as −202.6 µV (ff_hot). Run: the `retrim` bench in `make test` on a clean clone of commit 39e05ce.
+Mismatch samples 1 and 2 re-trim to within −48.2 µV to +41.3 µV in 67 cycles at the four corners, from stored-code offsets as large as −202.6 µV (ff_hot). Run: `signoff sim signoff/coifa.toml retrim --corner tt,ss_cold,ss_hot,ff_hot --samples 2 -j 2` at commit cd19ab7.
 
 ![Offset after a 27 C trim against temperature for 30 mismatch samples at tt, with the 27 C code held and with the code nearest the null at each temperature](retrim_drift.png)
 
-The curve shows the offset of 30 mismatch samples at tt from −40 °C to 105 °C, on the left with the code of a 27 °C trim held, and on the right with the code nearest the null at each temperature. The right-hand curves stand in for a re-trim at each temperature. They are not transient re-trims, but the codes that a static trim search over the codes around the 27 °C code finds at each temperature, and a re-trim freezes within 1 LSB of that null. With the 27 °C code held, 15 of the 30 samples pass 100 µV and five pass 150 µV at the ends of the range, the worst by −276.5 µV at 105 °C (sample 23). With the nearest code at each temperature every sample stays within 21.1 µV. The code moves by at most 8 LSB from its 27 °C value (sample 23), and the controller's bench re-trims a change of 8 LSB in at most 85 clocks. Run: `signoff sim datasheet/coifa_curves.toml retrim_drift --corner tt --samples 30` (`make curves`), commit 39e05ce.
+The curve shows the offset of 30 mismatch samples at tt from −40 °C to 105 °C, on the left with the code of a 27 °C trim held, and on the right with the code nearest the null at each temperature. The right-hand curves stand in for a re-trim at each temperature. They are not transient re-trims, but the codes that a static trim search over the codes around the 27 °C code finds at each temperature, and a re-trim freezes within 1 LSB of that null. With the 27 °C code held, 15 of the 30 samples pass 100 µV and five pass 150 µV at the ends of the range, the worst by −276.5 µV at 105 °C (sample 23). With the nearest code at each temperature every sample stays within 21.1 µV. The code moves by at most 8 LSB from its 27 °C value (sample 23), and the controller's bench re-trims a change of 8 LSB in at most 67 clocks. Run: `signoff sim datasheet/coifa_curves.toml retrim_drift --corner tt --samples 30` (`make curves`), commit 39e05ce.
 
 ## Typical characteristics
 

@@ -14,4 +14,4 @@ Two other step rules were tried on copies of the controller with the same bench 
 
 A starting step of 4 LSB comes closest, but it keeps the amplifier off line longer for the small drift that a re-trim is for, and it is not the re-trim that the architecture specifies, which starts at 2 LSB. The drift that the re-trim is sized for, at most 6 LSB, takes at most 76 clocks as built. The row stays open in `signoff/pending` with these figures.
 
-The third release replaced the rule (architecture, section Third release, and Design review, R5.3). A re-trim now starts at 8 LSB, halves after every decision down to 1 LSB, and freezes after four consecutive steps of 1 LSB whose decisions hold at least one reversal. The same sweep then has no miss, and every change within 16 LSB freezes within 1 LSB in at most 67 clocks, which is also the time of a re-trim whose null has not moved. Without the reversal condition a null beyond the search would freeze on the way to it, 2 LSB or more short, which the planted fault `retrim_freezes_without_reversal` shows.
+The third release replaced the rule (architecture, section Third release, and Design review, R5.3). A re-trim now starts at 8 LSB, halves after every decision down to 1 LSB, and freezes after four consecutive steps of 1 LSB whose decisions hold at least one reversal. The same sweep then has no miss, so the row `retrim_sweep` is met, and every change within 16 LSB freezes within 1 LSB in at most 67 clocks, which is also the time of a re-trim whose null has not moved. Without the reversal condition every re-trim would freeze after its seventh step, so a null moved by 20 LSB or more would be frozen 18 LSB from the starting code, 2 LSB or more short of it. The planted fault `retrim_freezes_without_reversal` removes the condition, and the controller bench fails 83,212 of its cases with it.

@@ -36,6 +36,7 @@ vcode_in1 code_in1 0 0
 vcode_in0 code_in0 0 0
 
 .include controller.inc
+.model ctrl d_cosim simulation="$ROOT/build/rtl/coifa_ctrl_cosim.so" delay=100p
 
 .control
 set num_threads=1

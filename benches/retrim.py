@@ -31,9 +31,6 @@ SHORT_STOP = RETRIM_RISE + SHORT_CLOCKS * CLOCK + SETTLED + WINDOW + 0.2e-6
 LONG_STOP = RETRIM_RISE + LONG_CLOCKS * CLOCK + SETTLED + WINDOW + 0.2e-6
 TIMEOUT_S = 900
 
-# the controller wiring is shared with the calibration deck, whose d_cosim path signoff completes
-ROOT_NAME = "$ROOT"
-
 # the stored code's offset in the transient must be the op's at the same temperature; a gap means
 # that the mismatch draws differ between the two decks or that the reference line has not settled
 LOADED_TOLERANCE = 5e-6
@@ -55,19 +52,6 @@ def code_in_levels(code):
 
 def microseconds(seconds):
     return f"{seconds * 1e6:.4f}u"
-
-
-def controller_wiring(root):
-    """The text of benches/controller.inc under root, with $ROOT replaced by root as signoff does in a deck."""
-    path = os.path.join(root, "benches", "controller.inc")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"controller wiring: {error}") from None
-    if ROOT_NAME not in text:
-        raise BenchError(f"{path} names no {ROOT_NAME}, so the controller library cannot be found")
-    return text.replace(ROOT_NAME, root)
 
 
 def retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data="retrim.dat"):
@@ -116,7 +100,11 @@ def retrim_deck(code, temperature, header, netlist, root, stop=SHORT_STOP, data=
     ]
     lines += [f"v{node} {node} 0 {{{level}*vdd}}" for node, level in zip(code_nodes, levels)]
 
-    lines += ["", controller_wiring(root)]
+    lines += [
+        "",
+        f".include {root}/benches/controller.inc",
+        f'.model ctrl d_cosim simulation="{root}/build/rtl/coifa_ctrl_cosim.so" delay=100p',
+    ]
 
     saved = ["v(out)", "v(inp)", "v(vdd)", "v(retrim)", "v(cal)", "v(done)", "v(range_err)"]
     saved += [f"v({node})" for node in code_out]

@@ -1,7 +1,6 @@
 import os
 import re
 import sys
-import tempfile
 import unittest
 from unittest import mock
 
@@ -52,23 +51,9 @@ class CodeInTest(unittest.TestCase):
                 retrim.code_in_levels(code)
 
 
-class WiringTest(unittest.TestCase):
-    def test_the_library_path_starts_at_the_root(self):
-        text = retrim.controller_wiring(ROOT)
-        self.assertIn(f'.model ctrl d_cosim simulation="{ROOT}/build/rtl/coifa_ctrl_cosim.so" ', text)
-        self.assertNotIn("$ROOT", text)
-
-    def test_a_missing_include_or_one_without_the_root_fails(self):
-        with tempfile.TemporaryDirectory() as root:
-            with self.assertRaises(retrim.BenchError):
-                retrim.controller_wiring(root)
-            os.mkdir(os.path.join(root, "benches"))
-            with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
-                text = handle.read()
-            with open(os.path.join(root, "benches", "controller.inc"), "w") as handle:
-                handle.write(text.replace("$ROOT", "/elsewhere"))
-            with self.assertRaises(retrim.BenchError):
-                retrim.controller_wiring(root)
+def include_line(start):
+    with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
+        return next(line for line in handle.read().splitlines() if line.startswith(start))
 
 
 class DeckTest(unittest.TestCase):
@@ -79,15 +64,27 @@ class DeckTest(unittest.TestCase):
         for bit, level in zip(range(8, -1, -1), retrim.code_in_levels(-13)):
             self.assertIn(f"vcode_in{bit} code_in{bit} 0 {{{level}*vdd}}\n", self.deck)
 
+    def test_controller_wiring_and_library_under_the_root(self):
+        self.assertIn(f"\n.include {ROOT}/benches/controller.inc\n", self.deck)
+        self.assertIn(f'\n.model ctrl d_cosim simulation="{ROOT}/build/rtl/coifa_ctrl_cosim.so" delay=100p\n', self.deck)
+        self.assertNotIn("$ROOT", self.deck)
+
+    def test_the_include_needs_no_root_from_signoff(self):
+        # the command benches hand the include to ngspice unchanged
+        with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
+            lines = [line for line in handle.read().splitlines() if not line.startswith("*")]
+        self.assertFalse([line for line in lines if "$ROOT" in line])
+        self.assertFalse([line for line in lines if line.startswith(".model ctrl ")])
+
     def test_controller_inputs_follow_the_wrapper(self):
-        line = next(line for line in self.deck.splitlines() if line.startswith("actrl "))
+        line = include_line("actrl ")
         inputs = re.match(r"actrl \[([^]]*)\]", line).group(1).split()
         expected = ["dclk", "drst_n", "dstart", "dgamma2", "dgamma1", "dgamma0", "dcomp", "dretrim", "dload"]
         expected += [f"dperiod{bit}" for bit in range(3, -1, -1)] + [f"dcode_in{bit}" for bit in range(8, -1, -1)]
         self.assertEqual(inputs, expected)
 
     def test_every_controller_input_is_driven(self):
-        line = next(line for line in self.deck.splitlines() if line.startswith("abits "))
+        line = include_line("abits ")
         analog = re.match(r"abits \[([^]]*)\]", line).group(1).split()
         self.assertEqual(len(analog), 22)
         # comp comes from the amplifier

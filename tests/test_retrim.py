@@ -7,6 +7,8 @@ from unittest import mock
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import retrim  # noqa: E402
 
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
 CHECKS = """temperature = -40
 code_loaded = -3
 done_loaded = 1
@@ -49,26 +51,52 @@ class CodeInTest(unittest.TestCase):
                 retrim.code_in_levels(code)
 
 
+def include_line(start):
+    with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
+        return next(line for line in handle.read().splitlines() if line.startswith(start))
+
+
 class DeckTest(unittest.TestCase):
     def setUp(self):
-        self.deck = retrim.retrim_deck(-13, -40, "/h.spice", "/n.spice", "/root", data="cold.dat")
+        self.deck = retrim.retrim_deck(-13, -40, "/h.spice", "/n.spice", ROOT, data="cold.dat")
 
     def test_code_in_sources_carry_the_levels(self):
         for bit, level in zip(range(8, -1, -1), retrim.code_in_levels(-13)):
             self.assertIn(f"vcode_in{bit} code_in{bit} 0 {{{level}*vdd}}\n", self.deck)
 
+    def test_controller_wiring_and_library_under_the_root(self):
+        self.assertIn(f"\n.include {ROOT}/benches/controller.inc\n", self.deck)
+        self.assertIn(f'\n.model ctrl d_cosim simulation="{ROOT}/build/rtl/coifa_ctrl_cosim.so" delay=100p\n', self.deck)
+        self.assertNotIn("$ROOT", self.deck)
+
+    def test_the_include_needs_no_root_from_signoff(self):
+        # the command benches hand the include to ngspice unchanged
+        with open(os.path.join(ROOT, "benches", "controller.inc")) as handle:
+            lines = [line for line in handle.read().splitlines() if not line.startswith("*")]
+        self.assertFalse([line for line in lines if "$ROOT" in line])
+        self.assertFalse([line for line in lines if line.startswith(".model ctrl ")])
+
     def test_controller_inputs_follow_the_wrapper(self):
-        line = next(line for line in self.deck.splitlines() if line.startswith("actrl "))
+        line = include_line("actrl ")
         inputs = re.match(r"actrl \[([^]]*)\]", line).group(1).split()
         expected = ["dclk", "drst_n", "dstart", "dgamma2", "dgamma1", "dgamma0", "dcomp", "dretrim", "dload"]
-        expected += ["dlow"] * 4 + [f"dcode_in{bit}" for bit in range(8, -1, -1)]
+        expected += [f"dperiod{bit}" for bit in range(3, -1, -1)] + [f"dcode_in{bit}" for bit in range(8, -1, -1)]
         self.assertEqual(inputs, expected)
+
+    def test_every_controller_input_is_driven(self):
+        line = include_line("abits ")
+        analog = re.match(r"abits \[([^]]*)\]", line).group(1).split()
+        self.assertEqual(len(analog), 22)
+        # comp comes from the amplifier
+        for node in analog:
+            if node != "comp":
+                self.assertRegex(self.deck, rf"\nv\w* {node} 0 ")
 
     def test_temperature_stop_and_data(self):
         self.assertIn("\n.temp -40\n", self.deck)
         self.assertIn(f"tran 1n {retrim.SHORT_STOP * 1e6:.4f}u 0 5n\n", self.deck)
         self.assertIn("wrdata cold.dat ", self.deck)
-        long_deck = retrim.retrim_deck(0, 105, "/h.spice", "/n.spice", "/root", stop=retrim.LONG_STOP)
+        long_deck = retrim.retrim_deck(0, 105, "/h.spice", "/n.spice", ROOT, stop=retrim.LONG_STOP)
         self.assertIn(f"tran 1n {retrim.LONG_STOP * 1e6:.4f}u 0 5n\n", long_deck)
 
     def test_stops_leave_the_window_after_the_limits(self):
@@ -120,7 +148,7 @@ class RerunTest(unittest.TestCase):
             return next(logs), {}
 
         with mock.patch.object(retrim, "run", fake_run):
-            read = retrim.retrim_run(-3, -40, "/h", "/n", "/root", "/run", "retrim_cold")
+            read = retrim.retrim_run(-3, -40, "/h", "/n", ROOT, "/run", "retrim_cold")
         self.assertEqual([name for name, _ in calls], ["retrim_cold", "retrim_cold_long"])
         self.assertIn(f"tran 1n {retrim.LONG_STOP * 1e6:.4f}u ", calls[1][1])
         self.assertEqual(read["code"], -1)
@@ -128,7 +156,7 @@ class RerunTest(unittest.TestCase):
     def test_a_long_run_that_never_ends_fails(self):
         with mock.patch.object(retrim, "run", lambda *arguments, **options: (UNFINISHED, {})):
             with self.assertRaises(retrim.BenchError):
-                retrim.retrim_run(-3, -40, "/h", "/n", "/root", "/run")
+                retrim.retrim_run(-3, -40, "/h", "/n", ROOT, "/run")
 
 
 class WorseTest(unittest.TestCase):

@@ -26,12 +26,34 @@ const int RETRIM_CLOCK = 80;
 const int RETRIM_CLOCKS = 4;
 const int LAUNCH_LIMIT = 8;
 
+// the model's noise_v holds this many points
+const int NOISE_POINTS = 1024;
+
 struct Options {
   std::string params;
+  std::string noise;
   int gamma0 = 5;
   bool load = false;
   int code = 0;
   bool retrim = false;
+};
+
+struct Sequence {
+  long seed;
+  std::vector<double> values;
+};
+
+struct Noise {
+  double step_s = 0.0;
+  std::vector<Sequence> sequences;
+};
+
+struct Outcome {
+  int code = 0;
+  long cycles = 0;
+  bool done = false;
+  bool range_err = false;
+  double span_s = 0.0;
 };
 
 std::vector<std::string> parameter_names() {
@@ -87,6 +109,46 @@ bool read_parameters(const std::string& path, std::map<std::string, double>& val
   return true;
 }
 
+// a step line, then one line a seed: "seed N" and the noise in volts at each point
+bool read_noise(const std::string& path, Noise& noise) {
+  std::ifstream file(path);
+  if (!file) return fail("cannot read " + path);
+
+  std::string line;
+  for (int number = 1; std::getline(file, line); ++number) {
+    std::string where = path + ":" + std::to_string(number) + ": ";
+    std::istringstream fields(line.substr(0, line.find('#')));
+    std::string name, text;
+    if (!(fields >> name)) continue;
+    if (name == "step_s") {
+      if (noise.step_s > 0.0) return fail(where + "step_s given twice");
+      if (!(fields >> text) || !parse_real(text, noise.step_s) || !(noise.step_s > 0.0) || (fields >> text))
+        return fail(where + "step_s must be one positive number");
+      continue;
+    }
+    if (name != "seed") return fail(where + "unknown name " + name);
+    if (noise.step_s <= 0.0) return fail(where + "a seed before step_s");
+    Sequence sequence;
+    char* end = nullptr;
+    errno = 0;
+    if (!(fields >> text) || (sequence.seed = std::strtol(text.c_str(), &end, 10), errno != 0 || *end != '\0'))
+      return fail(where + "cannot read the seed");
+    double value;
+    while (fields >> text) {
+      if (!parse_real(text, value)) return fail(where + "cannot read the noise value " + text);
+      sequence.values.push_back(value);
+    }
+    if (sequence.values.size() < 2 || sequence.values.size() > size_t(NOISE_POINTS))
+      return fail(where + "a sequence must hold 2 to " + std::to_string(NOISE_POINTS) + " points");
+    if (!noise.sequences.empty() && sequence.values.size() != noise.sequences.front().values.size())
+      return fail(where + "the sequences differ in length");
+    noise.sequences.push_back(sequence);
+  }
+  if (file.bad()) return fail("error reading " + path);
+  if (noise.sequences.empty()) return fail(path + ": no sequence");
+  return true;
+}
+
 bool parse_code(const std::string& text, int& code) {
   errno = 0;
   char* end = nullptr;
@@ -112,12 +174,16 @@ bool read_arguments(int argc, char** argv, Options& options) {
       options.load = true;
     } else if (argument == "+retrim") {
       options.retrim = true;
+    } else if (argument.rfind("+noise=", 0) == 0) {
+      options.noise = argument.substr(7);
     } else {
       return fail("unknown argument " + argument);
     }
   }
-  if (options.params.empty()) return fail("usage: coifa_model_run +params=FILE [+gamma0=N] [+load=CODE +retrim]");
+  if (options.params.empty())
+    return fail("usage: coifa_model_run +params=FILE [+gamma0=N] [+load=CODE +retrim | +noise=FILE]");
   if (options.load != options.retrim) return fail("+load and +retrim go together");
+  if (options.load && !options.noise.empty()) return fail("+noise applies to a calibration, not to a re-trim");
   return true;
 }
 
@@ -126,13 +192,9 @@ int signed_code(const Vcoifa_model& model) {
   return (model.code >> 8) & 1 ? -magnitude : magnitude;
 }
 
-}  // namespace
-
-int main(int argc, char** argv) {
-  Options options;
-  std::map<std::string, double> values;
-  if (!read_arguments(argc, argv, options) || !read_parameters(options.params, values)) return 2;
-
+// one run of the model from reset: 0 with its outcome, or the exit status after a message
+int calibrate(const Options& options, std::map<std::string, double>& values, const Sequence* noise, double step_s,
+              Outcome& outcome) {
   auto context = std::make_unique<VerilatedContext>();
   auto model = std::make_unique<Vcoifa_model>(context.get());
 
@@ -146,6 +208,9 @@ int main(int argc, char** argv) {
   model->ugf_hz = values["ugf_hz"];
   model->comp_offset_v = values["comp_offset_v"];
   model->release_offset_v = values["release_offset_v"];
+  for (int k = 0; k < NOISE_POINTS; ++k) model->noise_v[k] = noise && size_t(k) < noise->values.size() ? noise->values[k] : 0.0;
+  model->noise_points = noise ? int(noise->values.size()) : 0;
+  model->noise_step_s = noise ? step_s : 0.0;
   model->gamma0 = options.gamma0;
   model->start = options.load ? 0 : 1;
   model->retrim = 0;
@@ -222,17 +287,52 @@ int main(int argc, char** argv) {
   const double t_done = double(context->time()) - double(half);
 
   // a re-trim counts every clock edge from the first that sees retrim high to the one that raises done
-  const long cycles = options.load ? long(clocks - RETRIM_CLOCK + 1)
-                                   : std::lround(std::floor((t_done - t_cal) / period_ps + 0.5));
-  std::printf("code = %d\n", signed_code(*model));
-  std::printf("cycles = %ld\n", cycles);
-  std::printf("done = %d\n", model->done ? 1 : 0);
-  std::printf("range_err = %d\n", model->range_err ? 1 : 0);
+  outcome.code = signed_code(*model);
+  outcome.cycles = options.load ? long(clocks - RETRIM_CLOCK + 1)
+                                : std::lround(std::floor((t_done - t_cal) / period_ps + 0.5));
+  outcome.done = model->done;
+  outcome.range_err = model->range_err;
+  outcome.span_s = (t_done - t_cal) * 1.0e-12;
   model->final();
+  return 0;
+}
 
-  if (!model->done) {
-    std::fprintf(stderr, "coifa_model_run: no done within %d clocks after cal rose\n", CLOCKS_AFTER_CAL);
-    return 1;
+}  // namespace
+
+int main(int argc, char** argv) {
+  Options options;
+  std::map<std::string, double> values;
+  if (!read_arguments(argc, argv, options) || !read_parameters(options.params, values)) return 2;
+
+  if (options.noise.empty()) {
+    Outcome outcome;
+    if (int status = calibrate(options, values, nullptr, 0.0, outcome)) return status;
+    std::printf("code = %d\n", outcome.code);
+    std::printf("cycles = %ld\n", outcome.cycles);
+    std::printf("done = %d\n", outcome.done ? 1 : 0);
+    std::printf("range_err = %d\n", outcome.range_err ? 1 : 0);
+    if (!outcome.done) {
+      std::fprintf(stderr, "coifa_model_run: no done within %d clocks after cal rose\n", CLOCKS_AFTER_CAL);
+      return 1;
+    }
+    return 0;
+  }
+
+  // one calibration a seed; a seed that ends without done is printed as such, and its sequence must
+  // still cover every strobe up to the last clock run
+  Noise noise;
+  if (!read_noise(options.noise, noise)) return 2;
+  for (const Sequence& sequence : noise.sequences) {
+    Outcome outcome;
+    if (int status = calibrate(options, values, &sequence, noise.step_s, outcome)) return status;
+    const double covered_s = (double(sequence.values.size()) - 0.5) * noise.step_s;
+    if (outcome.span_s > covered_s) {
+      std::fprintf(stderr, "coifa_model_run: seed %ld ran %.4g s after cal rose, past its noise of %.4g s\n",
+                   sequence.seed, outcome.span_s, covered_s);
+      return 1;
+    }
+    std::printf("seed %ld code %d cycles %ld done %d range_err %d\n", sequence.seed, outcome.code, outcome.cycles,
+                outcome.done ? 1 : 0, outcome.range_err ? 1 : 0);
   }
   return 0;
 }

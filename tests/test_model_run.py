@@ -133,6 +133,73 @@ class RunnerTest(unittest.TestCase):
         self.assertEqual(self.figures(self.run_file(TYPICAL, "+load=255", "+retrim")),
                          {"code": 201, "cycles": 4 + 27 * 9, "done": 1, "range_err": 1})
 
+    # calibration under noise, one line a seed
+    def run_noise(self, sequences, *arguments, step="1e-7"):
+        text = f"step_s {step}\n" + "".join(f"seed {seed} " + " ".join(f"{v:.6e}" for v in values) + "\n"
+                                             for seed, values in sequences)
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
+            file.write(text)
+        self.addCleanup(os.unlink, file.name)
+        return self.run_file(TYPICAL, "+noise=" + file.name, *arguments)
+
+    def seeds(self, result):
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = {}
+        for line in result.stdout.splitlines():
+            fields = line.split()
+            self.assertEqual(fields[0::2], ["seed", "code", "cycles", "done", "range_err"], line)
+            rows[int(fields[1])] = tuple(int(field) for field in fields[3::2])
+        return rows
+
+    def test_zero_noise_is_the_noiseless_calibration(self):
+        self.assertEqual(self.seeds(self.run_noise([(4, [0.0] * 1024)])), {4: (-12, 118, 1, 0)})
+
+    def test_constant_noise_adds_to_the_offset(self):
+        # 2 LSB either way, as an offset of 2 LSB does
+        rows = self.seeds(self.run_noise([(1, [70e-6] * 1024), (2, [-70e-6] * 1024)]))
+        values = read_typical()
+        for seed, offset in ((1, -349e-6), (2, -489e-6)):
+            values["offset_v"] = repr(offset)
+            plain = self.figures(self.run_values(values))
+            self.assertEqual(rows[seed], (plain["code"], plain["cycles"], 1, 0), f"seed {seed}")
+        self.assertEqual((rows[1][0], rows[2][0]), (-10, -14))
+
+    def test_noise_is_integrated_over_each_release(self):
+        # a noise that alternates at every point sums to zero over the 15 points of a release, where a
+        # noise read at the strobe alone would move the code by about 28 LSB
+        alternating = [1e-3 * (-1) ** k for k in range(1024)]
+        self.assertIn(self.seeds(self.run_noise([(1, alternating)]))[1][0], (-13, -12, -11))
+
+    def test_seeds_in_file_order(self):
+        result = self.run_noise([(9, [0.0] * 1024), (3, [70e-6] * 1024)])
+        self.assertEqual([line.split()[1] for line in result.stdout.splitlines()], ["9", "3"])
+
+    def test_bad_noise_files(self):
+        zeros = " ".join(["0"] * 1024)
+        for text, message in (("seed 1 " + zeros, "a seed before step_s"),
+                              ("step_s 0\nseed 1 " + zeros, "step_s must be one positive number"),
+                              ("step_s 1e-7\nstep_s 1e-7\nseed 1 " + zeros, "step_s given twice"),
+                              ("step_s 1e-7\nseed x " + zeros, "cannot read the seed"),
+                              ("step_s 1e-7\nseed 1 " + zeros.replace("0", "abc", 1), "cannot read the noise value"),
+                              ("step_s 1e-7\nseed 1 " + zeros.replace("0", "nan", 1), "cannot read the noise value"),
+                              ("step_s 1e-7\nseed 1 " + zeros + " 0", "2 to 1024 points"),
+                              ("step_s 1e-7\nseed 1 0", "2 to 1024 points"),
+                              ("step_s 1e-7\nseed 1 " + zeros + "\nseed 2 0 0", "differ in length"),
+                              ("step_s 1e-7\nnoise 1 " + zeros, "unknown name noise"),
+                              ("step_s 1e-7\n", "no sequence")):
+            with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
+                file.write(text + "\n")
+            self.addCleanup(os.unlink, file.name)
+            self.assertRejected(self.run_file(TYPICAL, "+noise=" + file.name), message)
+        self.assertRejected(self.run_file(TYPICAL, "+noise=/nonexistent/noise.txt"), "cannot read")
+
+    def test_noise_shorter_than_the_calibration_fails(self):
+        # 118 cycles after cal need 236 points of 100 ns
+        self.assertRejected(self.run_noise([(1, [0.0] * 200)]), "past its noise")
+
+    def test_noise_with_a_retrim_fails(self):
+        self.assertRejected(self.run_noise([(1, [0.0] * 1024)], "+load=-16", "+retrim"), "not to a re-trim")
+
     # inputs that must fail
     def test_bad_load_values(self):
         for text in ("256", "-256", "", "abc", "12x", "1.5", "0x10", "99999999999999999999"):

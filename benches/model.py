@@ -7,9 +7,12 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngspice_run import BenchError, bench_environment, read_figures, run  # noqa: E402
+from noise_parts import NoiseError as RawError, read_raw  # noqa: E402
+from noise_sequence import Generator, NoiseError, read_settings  # noqa: E402
 from retrim import retrim_run  # noqa: E402
 
 ROOT = os.getcwd()
@@ -24,6 +27,12 @@ RUNNER = os.path.join(ROOT, "build", "model", "coifa_model_run")
 MODEL_TIMEOUT_S = 60
 RUNNER_FIGURES = ("code", "cycles", "done", "range_err")
 RETRIM_OFFSET = 6
+
+# noise statistics: the generator's settings and seeds, and the .noise sweep that gives the density
+NOISE_SETTINGS = os.path.join(ROOT, "tests", "cases", "noise_seeds.txt")
+NOISE_POINTS_PER_DECADE = 10
+NOISE_RAW = "model_noise.raw"
+SEED_LINE = re.compile(r"^seed (-?\d+) code (-?\d+) cycles (\d+) done ([01]) range_err ([01])$")
 
 # The release is fitted only while the output stays between 0.35 V and vdd - 0.3 V. A dc sweep of the
 # output stage alone at tt, ss_cold, ss_hot and ff_hot keeps its gain within 15% of the gain at 0.45 V
@@ -227,6 +236,56 @@ def adapted_deck(path, title):
     return lines
 
 
+def noise_deck(low_hz, high_hz):
+    """The noise bench's follower with one sweep of the input-referred density over the noise band."""
+    lines = adapted_deck(os.path.join(ROOT, "benches", "noise.sp"), "coifa model bench, input-referred noise")
+    controls = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise BenchError(f"the noise bench has {len(controls)} control sections, expected one")
+    # klu gives wrong noise, so the sparse solver is chosen here
+    return lines[:controls[0]] + [
+        ".control", "set num_threads=1", "option sparse",
+        f"noise v(out) vin dec {NOISE_POINTS_PER_DECADE} {low_hz:g} {high_hz:g}",
+        "setplot noise1", "set filetype=ascii", f"write {NOISE_RAW} inoise_spectrum", ".endc", ".end"]
+
+
+def density_table(text):
+    """Frequencies and input-referred densities in V2/Hz from the ascii raw file of the sweep."""
+    try:
+        vectors = read_raw(text)
+    except RawError as error:
+        raise BenchError(f"noise run: {error}") from None
+    for name in ("frequency", "inoise_spectrum"):
+        if name not in vectors:
+            raise BenchError(f"noise run: no vector {name}")
+    return vectors["frequency"], [value ** 2 for value in vectors["inoise_spectrum"]]
+
+
+def seed_results(text, seeds):
+    """Code, cycles, done and range_err of each seed, from the runner's one line a seed, in the seeds' order."""
+    results = {}
+    for line in text.splitlines():
+        match = SEED_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"noise runs: unread line {line.strip()!r}")
+        seed, code, cycles, done, range_err = (int(value) for value in match.groups())
+        if seed in results:
+            raise BenchError(f"noise runs: seed {seed} printed twice")
+        results[seed] = (code, cycles, done, range_err)
+    missing = [seed for seed in seeds if seed not in results]
+    if missing or len(results) != len(seeds):
+        raise BenchError(f"noise runs: {len(results)} seeds printed for {len(seeds)}, missing {missing[:5]}")
+    return [results[seed] for seed in seeds]
+
+
+def code_distances(codes, reference):
+    """Largest distance of the codes from the reference, and how many lie 0, 1 and 2 or more codes off."""
+    if not codes:
+        raise BenchError("no codes to compare")
+    distances = [abs(code - reference) for code in codes]
+    return max(distances), [distances.count(0), distances.count(1), sum(1 for d in distances if d >= 2)]
+
+
 # runs
 
 def simulate(name, lines, names, timeout):
@@ -236,6 +295,11 @@ def simulate(name, lines, names, timeout):
 
 def run_model(parameters, name="model", arguments=()):
     """The runner on a parameter file of its own; its output and errors go to NAME.log."""
+    values = read_figures(runner_output(parameters, name, arguments), RUNNER_FIGURES, name)
+    return [values[figure] for figure in RUNNER_FIGURES]
+
+
+def runner_output(parameters, name, arguments):
     directory = os.environ["SIGNOFF_DIR"]
     path = os.path.join(directory, f"{name}.params")
     with open(path, "w") as handle:
@@ -252,8 +316,46 @@ def run_model(parameters, name="model", arguments=()):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: runner exit status {result.returncode}, see {name}.log")
-    values = read_figures(result.stdout, RUNNER_FIGURES, name)
-    return [values[figure] for figure in RUNNER_FIGURES]
+    return result.stdout
+
+
+def noise_settings():
+    try:
+        return read_settings(NOISE_SETTINGS)
+    except (NoiseError, OSError) as error:
+        raise BenchError(f"noise settings: {error}") from None
+
+
+def noise_generator(settings):
+    """A generator with the input-referred density of a .noise run at the corner."""
+    directory = os.environ["SIGNOFF_DIR"]
+    nyquist = 1 / (2 * settings["step_s"])
+    run("\n".join(noise_deck(settings["low_hz"], 2 * nyquist)) + "\n", "noise", directory, timeout=300)
+    with open(os.path.join(directory, NOISE_RAW)) as handle:
+        frequencies, densities = density_table(handle.read())
+    try:
+        return Generator(frequencies, densities, settings)
+    except NoiseError as error:
+        raise BenchError(f"noise sequences: {error}") from None
+
+
+def noise_model_runs(parameters, name, step, sequences):
+    """One model calibration for each (seed, sequence), in their order."""
+    path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}_sequences.txt")
+    with open(path, "w") as handle:
+        handle.write(f"step_s {step:.9g}\n")
+        for seed, values in sequences:
+            handle.write(f"seed {seed} " + " ".join(f"{value:.6e}" for value in values) + "\n")
+    return seed_results(runner_output(parameters, name, (f"+noise={path}",)), [seed for seed, _ in sequences])
+
+
+def noise_runs(parameters):
+    """The density at the corner, then one model calibration for each seed of the settings."""
+    settings, seeds = noise_settings()
+    generator = noise_generator(settings)
+    results = noise_model_runs(parameters, "model_noise", settings["step_s"],
+                               [(seed, generator.sequence(seed)) for seed in seeds])
+    return generator, results
 
 
 def measure_bits():
@@ -273,15 +375,12 @@ def print_bits(zero, weights_p, weights_n):
         print(f"lsb_{side}_uv = {lsb(weights) * 1e6:.3f}")
 
 
-def main():
-    header, netlist, directory, vdd, temperature = bench_environment("VDD", "TEMP")
-
+def block_parameters(vdd):
+    """The model's parameters from the block simulations at the corner, and the figures behind them."""
     # trim bits
     zero, weights_p, weights_n = measure_bits()
-    lsb_p, lsb_n = lsb(weights_p), lsb(weights_n)
     if not (sum(weights_p) < 0 < sum(weights_n)):
         raise BenchError("a trimp code must pull the offset down and a trimn code up")
-    dnl = carry_dnl(weights_p) + carry_dnl(weights_n)
 
     # open-loop gain of the follower
     loop_deck = adapted_deck(os.path.join(ROOT, "benches", "loop.sp"), "coifa model bench, follower loop gain")
@@ -310,7 +409,25 @@ def main():
     parameters.update({f"weight_n{k}": weights_n[k] for k in range(BITS)})
     parameters.update({"dc_gain": dc_gain, "ugf_hz": ugf, "comp_offset_v": comp_offset,
                        "release_offset_v": release_offset})
+    return parameters, {"zero": zero, "weights_p": weights_p, "weights_n": weights_n, "gain": gain}
+
+
+def main():
+    header, netlist, directory, vdd, temperature = bench_environment("VDD", "TEMP")
+    parameters, blocks = block_parameters(vdd)
+    zero, weights_p, weights_n, gain = (blocks[name] for name in ("zero", "weights_p", "weights_n", "gain"))
+    lsb_p, lsb_n = lsb(weights_p), lsb(weights_n)
+    dnl = carry_dnl(weights_p) + carry_dnl(weights_n)
+    dc_gain, ugf = parameters["dc_gain"], parameters["ugf_hz"]
+    release_offset, comp_offset = parameters["release_offset_v"], parameters["comp_offset_v"]
     model_code, model_cycles, model_done, _ = run_model(parameters)
+
+    # the same calibration under the amplifier's own noise, one run a seed
+    started = time.monotonic()
+    generator, noisy = noise_runs(parameters)
+    noise_seconds = time.monotonic() - started
+    noise_error, noise_counts = code_distances([result[0] for result in noisy], model_code)
+    unfinished = sum(1 for result in noisy if result[2] != 1 or result[3] != 0)
 
     # transistors
     calibration = adapted_deck(os.path.join(ROOT, "benches", "calibration.sp"),
@@ -344,8 +461,21 @@ def main():
     print(f"retrim_transistor_code = {retrim['code']}")
     print(f"retrim_transistor_cycles = {retrim['retrim_cycles']}")
     print(f"retrim_code_error = {abs(retrim_model_code - retrim['code']):.0f}")
+    print(f"cal_noise_white_nv = {math.sqrt(generator.white) * 1e9:.3f}")
+    for label, frequency in (("1k", 1e3), ("1m", 1e6)):
+        print(f"cal_noise_{label}_nv = {math.sqrt(generator.density(frequency)) * 1e9:.3f}")
+    print(f"cal_noise_rms_uv = {math.sqrt(generator.variance()) * 1e6:.3f}")
+    print(f"cal_noise_seeds = {len(noisy)}")
+    print(f"cal_noise_code_error = {noise_error:.0f}")
+    for label, count in zip(("0", "1", "2_or_more"), noise_counts):
+        print(f"cal_noise_seeds_{label} = {count}")
+    print(f"cal_noise_cycles_max = {max(result[1] for result in noisy)}")
+    print(f"cal_noise_unfinished = {unfinished}")
+    print(f"cal_noise_seconds = {noise_seconds:.1f}")
     if model_done != 1 or retrim_model_done != 1:
         raise BenchError("the model never froze its code")
+    if unfinished:
+        raise BenchError(f"{unfinished} noise runs ended without done or with range_err")
 
 
 if __name__ == "__main__":

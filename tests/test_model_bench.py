@@ -231,5 +231,70 @@ class Staircase(unittest.TestCase):
         self.assertEqual(falling, rising[::-1])
 
 
+class NoiseStatistics(unittest.TestCase):
+    def test_largest_distance_and_counts(self):
+        self.assertEqual(model.code_distances([-12, -11, -14, -12, -13], -12), (2, [2, 2, 1]))
+        # the worst is found wherever it stands and whatever its sign
+        self.assertEqual(model.code_distances([-9, -12, -12], -12), (3, [2, 0, 1]))
+        self.assertEqual(model.code_distances([-12, -12, -9], -12), (3, [2, 0, 1]))
+        self.assertEqual(model.code_distances([-15, -12], -12), (3, [1, 0, 1]))
+        self.assertEqual(model.code_distances([3, -3], 0), (3, [0, 0, 2]))
+
+    def test_no_codes_fail(self):
+        with self.assertRaises(model.BenchError):
+            model.code_distances([], 0)
+
+    def test_seed_lines(self):
+        text = "seed 2 code -12 cycles 118 done 1 range_err 0\nseed 1 code -10 cycles 127 done 1 range_err 0\n"
+        self.assertEqual(model.seed_results(text, [1, 2]), [(-10, 127, 1, 0), (-12, 118, 1, 0)])
+
+    def test_missing_repeated_or_garbled_seed_lines_fail(self):
+        line = "seed 1 code -12 cycles 118 done 1 range_err 0\n"
+        for text, seeds in ((line, [1, 2]),
+                            (line + line, [1]),
+                            (line + "seed 3 code -12 cycles 118 done 1 range_err 0\n", [1]),
+                            (line.replace("-12", "x"), [1]),
+                            (line.replace("done 1", "done 2"), [1]),
+                            (line + "coifa_model_run: warning\n", [1]),
+                            ("", [1])):
+            with self.assertRaises(model.BenchError, msg=text):
+                model.seed_results(text, seeds)
+
+    def raw(self, names, rows):
+        lines = ["Title: t", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                 f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+        lines += [f"\t{i}\t{name}\tnoise" for i, name in enumerate(names)]
+        lines.append("Values:")
+        for index, row in enumerate(rows):
+            lines.append(f" {index}\t{row[0]:.6e}")
+            lines += [f"\t{value:.6e}" for value in row[1:]]
+        return "\n".join(lines) + "\n"
+
+    def test_density_table_squares_the_spectrum(self):
+        frequencies, densities = model.density_table(
+            self.raw(["frequency", "inoise_spectrum"], [(0.01, 2e-6), (10.0, 1e-7), (1e7, 2e-8)]))
+        self.assertEqual(frequencies, [0.01, 10.0, 1e7])
+        for got, want in zip(densities, (4e-12, 1e-14, 4e-16)):
+            self.assertAlmostEqual(got / want, 1.0, delta=1e-6)
+
+    def test_density_table_without_its_vector_or_garbled_fails(self):
+        for text in (self.raw(["frequency", "onoise_spectrum"], [(1.0, 1e-7), (2.0, 1e-7)]),
+                     self.raw(["frequency", "inoise_spectrum"], [(1.0, 1e-7), (2.0, 1e-7)]).replace("1.000000e-07", "x", 1),
+                     "no raw file here\n"):
+            with self.assertRaises(model.BenchError):
+                model.density_table(text)
+
+    def test_noise_deck_sweeps_the_band_with_the_sparse_solver(self):
+        environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice"}
+        with mock.patch.dict(os.environ, environment):
+            lines = model.noise_deck(0.01, 1e7)
+        control = lines[lines.index(".control"):]
+        self.assertIn("option sparse", control)
+        self.assertIn("noise v(out) vin dec 10 0.01 1e+07", control)
+        self.assertIn("vin in_src 0 dc 0.45 ac 1", lines)
+        self.assertEqual(sum(1 for line in lines if line.strip().lower() == ".control"), 1)
+        self.assertFalse(any(line.startswith("noise ") and "0.1 10" in line for line in lines))
+
+
 if __name__ == "__main__":
     unittest.main()

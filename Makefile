@@ -12,7 +12,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records retrim-attempts flow curves clean
+.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records retrim-attempts noise-crosscheck flow curves clean
 
 all: cosim
 
@@ -147,6 +147,27 @@ retrim-attempts:
 	    grep -E '^retrim_(cases|misses) = ' $$copy/bench.log | sed 's/^/# /'; \
 	    cat $$copy/records/retrim_sweep.csv; } >$(ATTEMPTS)/$$name.csv || exit 1; \
 	done
+
+# transistor calibrations at tt with three of the model's noise seeds in series with gp, and the
+# model's codes for the same seeds, kept out of CI; the bench-only top is made from the top's netlist
+NOISE_TOP := build/noise/coifa_noise.spice
+NOISE_RUNS := build/noise/crosscheck
+NOISE_LOG := build/noise/crosscheck.log
+NOISE_FIGURES := '^(noiseless|seed|seeds|cal_edge|noise)[a-z0-9_]* = '
+
+$(NOISE_TOP): spice/coifa.spice benches/noise_top.py
+	mkdir -p $(dir $@)
+	$(PYTHON) benches/noise_top.py $< $@
+
+noise-crosscheck: cosim model layout extract $(NOISE_TOP)
+	rm -rf $(NOISE_RUNS)
+	$(SIGNOFF) sim $(RECORD_CONFIG) noise_crosscheck --corner tt --out $(NOISE_RUNS) >$(NOISE_LOG) 2>&1 \
+	  || { cat $(NOISE_LOG); exit 1; }
+	@log=$(NOISE_RUNS)/noise_crosscheck/tt/command.log; \
+	grep -qE '^seeds = ' $$log || { cat $(NOISE_LOG); echo "the cross-check printed no figures"; exit 1; }; \
+	{ echo "# made by make noise-crosscheck: transistor and model calibrations at tt with the same noise seeds"; \
+	  grep -E $(NOISE_FIGURES) $$log; } >$(RECORDS)/noise_crosscheck.txt
+	@cat $(RECORDS)/noise_crosscheck.txt
 
 # the controller through the stock OpenROAD flow, into build/flow
 flow:

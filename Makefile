@@ -163,7 +163,7 @@ noise-crosscheck: cosim model layout extract $(NOISE_TOP)
 	rm -rf $(NOISE_RUNS)
 	$(SIGNOFF) sim $(RECORD_CONFIG) noise_crosscheck --corner tt --out $(NOISE_RUNS) >$(NOISE_LOG) 2>&1 \
 	  || { cat $(NOISE_LOG); exit 1; }
-	@log=$(NOISE_RUNS)/noise_crosscheck/tt/command.log; \
+	@log=$(NOISE_RUNS)/spec/noise_crosscheck/tt/command.log; \
 	grep -qE '^seeds = ' $$log || { cat $(NOISE_LOG); echo "the cross-check printed no figures"; exit 1; }; \
 	{ echo "# made by make noise-crosscheck: transistor and model calibrations at tt with the same noise seeds"; \
 	  grep -E $(NOISE_FIGURES) $$log; } >$(RECORDS)/noise_crosscheck.txt

@@ -47,3 +47,13 @@ The same bench loads each code from −255 to +255 and re-trims it with the null
 |---|---|
 | `dac_linearity_samples.csv` | LSB, full scale and the worst INL and DNL of each DAC of each sample, with their codes |
 | `dac_linearity_worst.txt` | the worst INL and DNL over every sample and DAC |
+
+## Calibration under noise on the transistors
+
+`make noise-crosscheck` compares the model's calibration under noise with the transistors' at tt, on the extracted core and bias, for three of the model bench's noise seeds (`tests/cases/noise_crosscheck_seeds.txt`). It runs the `noise_crosscheck` bench of `datasheet/coifa_records.toml`, which takes the model's parameters and the input-referred density from the same block simulations and `.noise` sweep as the model bench. The transistor deck (`benches/noise_crosscheck.sp`) is the calibration testbench with the follower held at 0.45 V and a voltage source between the switches' `gp` output and the core's `gp` input. That source sits in `coifa_noise`, a copy of the top that `benches/noise_top.py` writes into `build/noise/` at build time.
+
+A noiseless run of the deck gives the transistors' noiseless code and the clock edge that raises `cal`. Each seed's waveform then holds the generator's points of 100 ns from half a point before that edge to 250 cycles and half a point after it, with 1 ns ramps between points, and is zero outside. The waveform is also written as a PWL file in the run folder. The model calibrates with the same points and zero after them. The transistors' code, `done` and offset are read 1 µs to 3 µs after the noise ends. The bench fails if a run's `cal` edge or read window differs from the one the waveform was placed for.
+
+| File | Contents |
+|---|---|
+| `noise_crosscheck.txt` | the density at 1 kHz and 1 MHz, the noiseless codes, and the code, cycles and offset of the transistors and the code and cycles of the model for each seed |

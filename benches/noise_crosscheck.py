@@ -129,7 +129,8 @@ def main():
 
     for name, values in [("noiseless", noiseless)] + [(f"seed_{seed}", transistors[seed]) for seed in seeds]:
         if abs(values["cal_edge_us"] * 1e-6 - edge) > TIME_TOLERANCE_S:
-            raise BenchError(f"{name}: cal rose at {values['cal_edge_us']} us, the noise was placed for {edge * 1e6} us")
+            raise BenchError(f"{name}: cal rose at {values['cal_edge_us']} us, "
+                             f"the noise was placed for {edge * 1e6} us")
         if abs(values["noise_end_us"] * 1e-6 - (origin + count * step)) > TIME_TOLERANCE_S:
             raise BenchError(f"{name}: the deck reads after {values['noise_end_us']} us, the noise ends elsewhere")
         if values["done"] != 1:

@@ -208,7 +208,8 @@ int calibrate(const Options& options, std::map<std::string, double>& values, con
   model->ugf_hz = values["ugf_hz"];
   model->comp_offset_v = values["comp_offset_v"];
   model->release_offset_v = values["release_offset_v"];
-  for (int k = 0; k < NOISE_POINTS; ++k) model->noise_v[k] = noise && size_t(k) < noise->values.size() ? noise->values[k] : 0.0;
+  for (int k = 0; k < NOISE_POINTS; ++k)
+    model->noise_v[k] = noise && size_t(k) < noise->values.size() ? noise->values[k] : 0.0;
   model->noise_points = noise ? int(noise->values.size()) : 0;
   model->noise_step_s = noise ? step_s : 0.0;
   model->gamma0 = options.gamma0;

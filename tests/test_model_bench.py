@@ -279,7 +279,8 @@ class NoiseStatistics(unittest.TestCase):
 
     def test_density_table_without_its_vector_or_garbled_fails(self):
         for text in (self.raw(["frequency", "onoise_spectrum"], [(1.0, 1e-7), (2.0, 1e-7)]),
-                     self.raw(["frequency", "inoise_spectrum"], [(1.0, 1e-7), (2.0, 1e-7)]).replace("1.000000e-07", "x", 1),
+                     self.raw(["frequency", "inoise_spectrum"],
+                              [(1.0, 1e-7), (2.0, 1e-7)]).replace("1.000000e-07", "x", 1),
                      "no raw file here\n"):
             with self.assertRaises(model.BenchError):
                 model.density_table(text)

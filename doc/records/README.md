@@ -57,3 +57,5 @@ A noiseless run of the deck gives the transistors' noiseless code and the clock 
 | File | Contents |
 |---|---|
 | `noise_crosscheck.txt` | the density at 1 kHz and 1 MHz, the noiseless codes, and the code, cycles and offset of the transistors and the code and cycles of the model for each seed |
+
+In the recorded run (commit 8449520) the transistors froze the same code as the model for all three seeds and took the same number of cycles: seed 1 froze at the noiseless code 0 after 127 cycles (100 without noise), seed 16 at +2 (offset −70.4 µV) and seed 73 at −2 (offset +73.0 µV), both after 100 cycles. Without noise both froze at code 0 after 100 cycles. The run took 12.5 minutes with two runs at once on a shared machine, of which each transistor calibration took 4 to 5 minutes.

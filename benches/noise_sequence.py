@@ -3,9 +3,8 @@ import cmath
 import math
 import random
 
-# Tones at log-spaced frequencies carry the density above the white floor, so the flicker down to
-# 0.01 Hz costs a few hundred tones rather than a record of 1e9 points, and Gaussian samples at each
-# point carry the white floor up to the Nyquist frequency of the step.
+# Log-spaced tones carry the density above the white floor down to 0.01 Hz, at a few hundred tones
+# in place of a 1e9-point record, and a Gaussian sample at each point carries the floor to 5 MHz.
 
 SETTINGS = ("low_hz", "step_s", "points", "tones_per_decade")
 

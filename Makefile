@@ -12,7 +12,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records flow curves clean
+.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records noise-crosscheck flow curves clean
 
 all: cosim
 
@@ -130,6 +130,27 @@ model-records:
 	{ echo "# made by make model-records from $(RECORD_SAMPLES) mismatch samples of the weights bench at tt"; \
 	  cat $(RECORD_RUNS)/dac_worst.txt; } >$(RECORDS)/dac_linearity_worst.txt
 	@cat $(RECORDS)/controller_bench.txt $(RECORDS)/dac_linearity_summary.csv $(RECORDS)/dac_linearity_worst.txt
+
+# transistor calibrations at tt with three of the model's noise seeds in series with gp, and the
+# model's codes for the same seeds, kept out of CI; the bench-only top is made from the top's netlist
+NOISE_TOP := build/noise/coifa_noise.spice
+NOISE_RUNS := build/noise/crosscheck
+NOISE_LOG := build/noise/crosscheck.log
+NOISE_FIGURES := '^(noiseless|seed|seeds|cal_edge|noise)[a-z0-9_]* = '
+
+$(NOISE_TOP): spice/coifa.spice benches/noise_top.py
+	mkdir -p $(dir $@)
+	$(PYTHON) benches/noise_top.py $< $@
+
+noise-crosscheck: cosim model layout extract $(NOISE_TOP)
+	rm -rf $(NOISE_RUNS)
+	$(SIGNOFF) sim $(RECORD_CONFIG) noise_crosscheck --corner tt --out $(NOISE_RUNS) >$(NOISE_LOG) 2>&1 \
+	  || { cat $(NOISE_LOG); exit 1; }
+	@log=$(NOISE_RUNS)/spec/noise_crosscheck/tt/command.log; \
+	grep -qE '^seeds = ' $$log || { cat $(NOISE_LOG); echo "the cross-check printed no figures"; exit 1; }; \
+	{ echo "# made by make noise-crosscheck: transistor and model calibrations at tt with the same noise seeds"; \
+	  grep -E $(NOISE_FIGURES) $$log; } >$(RECORDS)/noise_crosscheck.txt
+	@cat $(RECORDS)/noise_crosscheck.txt
 
 # the controller through the stock OpenROAD flow, into build/flow
 flow:

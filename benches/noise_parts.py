@@ -110,11 +110,12 @@ def core_path(cells, top_cell):
 
 
 def is_device_total(name):
-    """A transistor's or resistor's own total, not one of its generators."""
+    """A transistor's or resistor's own total, not one of its generators. Resistors in a
+    subcircuit are named onoise_r.PATH and the testbench's own ones onoise_rNAME."""
     if name.startswith("onoise.m."):
         return re.search(r"\.m[^.]+$", name) is not None and not re.search(
             r"\.(1overf|id|ig[bds]|rb\w*|r[sdg]|corl)$", name)
-    if name.startswith("onoise_r."):
+    if name.startswith("onoise_r"):
         return not name.endswith(("_thermal", "_1overf"))
     return False
 

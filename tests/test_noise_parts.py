@@ -141,6 +141,19 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaises(noise_parts.NoiseError):
             noise_parts.figures(vectors, [SINK_A, SINK_B], "xdut.xcore")
 
+    def test_testbench_resistors_count_toward_the_output(self):
+        vectors = spectra()
+        source = [value * 0.2 for value in vectors["onoise_spectrum"]]
+        vectors["onoise_rin"] = source
+        vectors["onoise_rin_thermal"] = source
+        vectors["onoise_spectrum"] = [(value ** 2 + part ** 2) ** 0.5
+                                      for value, part in zip(vectors["onoise_spectrum"], source)]
+        result = noise_parts.figures(vectors, [SINK_A, SINK_B], "xdut.xcore")
+        self.assertAlmostEqual(result["sink_share_1k_pct"], 100 * 18 / 19 / 1.04, places=6)
+        del vectors["onoise_rin"]
+        with self.assertRaises(noise_parts.NoiseError):
+            noise_parts.figures(vectors, [SINK_A, SINK_B], "xdut.xcore")
+
     def test_a_missing_sink_vector_fails(self):
         vectors = spectra()
         del vectors[SINK_B]

@@ -1,18 +1,20 @@
 .subckt coifa_stage1 gp gn v1 foldp foldn vbp vbpc vbn vbnc vdd vss
 
 * tail, no cascode for the headroom at 0.7 V input
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=29 as=29 pd=102 ps=102
+* 100 uA raises gm1, which sets how much of the sinks' noise reaches the input
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=8 ad=58 as=58 pd=204.6 ps=204.6
 
-* input pair, wells on the common source, 300 um2 a device for the offset
+* input pair, wells on the common source
+* w = 600 gives 9 % more gm than w = 300 at the same current, for the sinks' thermal noise at 1 MHz
 * l = 1 keeps the common-source pole, above which the signal goes through the mirror alone, clear of the crossover
-xinp foldp gp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=12 ad=87 as=87 pd=307 ps=307
-xinn foldn gn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=12 ad=87 as=87 pd=307 ps=307
+xinp foldp gp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=24 ad=174 as=174 pd=613.9 ps=613.9
+xinn foldn gn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=24 ad=174 as=174 pd=613.9 ps=613.9
 
-* folding sinks, 75 uA each, long for the offset
-* w = 300 (was 75) cuts the saturation voltage, so the folded nodes can sit 80 mV lower and leave
-* the pair 0.12 V past saturation at a 0.2 V input (ff_hot) while the sinks keep 0.10 V
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=307 ps=307
-xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=307 ps=307
+* folding sinks, 100 uA each, at least the tail current so that a slewing pair cannot starve a branch
+* w/l = 100 copies the reference at ten times its current, 0.10 V past saturation at ss_cold with
+* the pair 0.12 V past saturation at a 0.2 V input (ff_hot); l = 6 for the area against flicker noise
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=6 nf=8 ad=174 as=174 pd=604.6 ps=604.6
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=6 nf=8 ad=174 as=174 pd=604.6 ps=604.6
 
 * nmos cascodes, l = 1 for the first-stage gain
 * w = 80 (was 40) lifts the folded nodes about 30 mV, so the sinks sit further into saturation

@@ -17,17 +17,17 @@ import trimdac  # noqa: E402
 from stage1 import down_to, finger_row, row_length, strap  # noqa: E402
 from trimdac import BAND, COLS, DUMMY_EXT, DUMMY_GAP, PITCH, RAIL_GAP, RAIL_W, ROWS, WELL_EDGE  # noqa: E402
 
-# the bias schematic's devices: type, width, length (um)
+# the bias schematic's devices: type, width, length (um), and fingers where the schematic gives them
 SIZES = {
-    "xref": ("nfet_01v8", 40.0, 4.0),
-    "xmirp": ("nfet_01v8", 40.0, 4.0),
-    "xmirpc": ("nfet_01v8", 40.0, 4.0),
+    "xref": ("nfet_01v8", 60.0, 6.0),
+    "xmirp": ("nfet_01v8", 60.0, 6.0),
+    "xmirpc": ("nfet_01v8", 60.0, 6.0),
     "xrefp": ("pfet_01v8", 20.0, 1.0),
     "xcopc": ("pfet_01v8", 20.0, 1.0),
     "xdioc": ("nfet_01v8", 1.6, 1.7),
     "xloadc": ("pfet_01v8_lvt", 6.6, 1.0),
     "xcasc": ("pfet_01v8_lvt", 24.0, 1.0),
-    "xmirt": ("nfet_01v8_lvt", 2.6, 1.0),
+    "xmirt": ("nfet_01v8_lvt", 5.8, 1.0, 2),
     "xunit": ("pfet_01v8", 0.8, 20.0),
     "xdegc": ("res_high_po", 2.0, 36.0),
     "xgap": ("res_high_po", 2.0, 36.0),
@@ -38,7 +38,7 @@ UNITS = 512
 # fingers stay in the model bin of the schematic's device (7 um and wider for the wide ones),
 # because the extracted netlist is simulated finger by finger
 MAX_FINGER_W = 12.0   # widest finger of a lone device
-GROUP_FINGER_W = {"nmos": 10.0, "pmos": 10.0}   # widest finger in the matched groups
+GROUP_FINGER_W = {"nmos": 15.0, "pmos": 10.0}   # widest finger in the matched groups
 GROUP_STEP = {"nmos": 4, "pmos": 2}   # fingers a device: whole ABBA units, or one unit a device
 TAP_GAP = 1.05        # tap strip to a diffusion whose gate bars face it
 DEVICE_GAP = 2.0      # diffusion to diffusion in a row, room for a riser
@@ -55,7 +55,7 @@ CHANNEL = ["ibias", "vbnc", "vbp", "vbpc", "vbpl"]   # channel lines from the bo
 
 
 def device(name):
-    kind, w, l = SIZES[name]
+    kind, w, l = SIZES[name][:3]
     return kind, w, l
 
 
@@ -82,7 +82,7 @@ def matched(names, kind):
 
 def single(name):
     _, w, l = device(name)
-    nf = fingers(w, MAX_FINGER_W)
+    nf = SIZES[name][3] if len(SIZES[name]) > 3 else fingers(w, MAX_FINGER_W)
     return finger_w(w, nf), l, nf
 
 
@@ -210,6 +210,11 @@ def draw_bias(cell):
     dio = finger_row(c, x_dio, y_n, "nmos", wd, ld, ["vbnc"] * nfd)
     down_to(c, grp["sources"] + grp["dummies"] + mirt["cols"][0::2] + dio["cols"][0::2], ptap.center().y)
     y_bars = y_n + max(wn, wt, wd) + 0.25 + 0.4
+
+    # a second p-tap above the gate bars, li only under the gate stubs and tied to the first at the
+    # left end, keeps the group's wide fingers within 15 um of a p-tap (LU.2)
+    top = c.to_local(tap(c, "ptap", x_spine + 0.6, y_bars + 0.5, x_nend + 0.5, y_bars + 0.5 + TAP_H, metal=False))
+    rect(c, "li", x_spine + 0.6, ptap.bottom, x_spine + 0.9, top.top)
     y_line = {net: y_bars + 0.8 + k * LINE_P for k, net in enumerate(CHANNEL)}
     ends = {net: [] for net in CHANNEL}
 

@@ -14,8 +14,8 @@ from devices import (Canvas, box, cap_mim, label_ports, mos, new_layout, rect, r
 SIZES = {
     "xsource": ("pfet_01v8", 500.0, 1.0, 20),
     "xdriver": ("nfet_01v8", 50.0, 0.5, 5),
-    "xzero": ("res_high_po", 1.0, 6.0, 1),
-    "xmiller": ("cap_mim_m3_1", 27.0, 27.0, 1),
+    "xzero": ("res_high_po", 1.0, 5.0, 1),
+    "xmiller": ("cap_mim_m3_1", 42.0, 42.0, 1),
 }
 
 # net of the miller capacitor's met4 plate, its first pin; the met3 plate is out

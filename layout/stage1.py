@@ -16,11 +16,11 @@ from devices import (Canvas, box, cap_mim, cut_array, grow, label, mos, new_layo
 
 # the stage-1 schematic's devices: type, total width, length, fingers (um)
 SIZES = {
-    "xtail": ("pfet_01v8", 100.0, 1.0, 4),
-    "xinp": ("pfet_01v8_lvt", 300.0, 1.0, 12),
-    "xinn": ("pfet_01v8_lvt", 300.0, 1.0, 12),
-    "xsinkp": ("nfet_01v8", 300.0, 4.0, 12),
-    "xsinkn": ("nfet_01v8", 300.0, 4.0, 12),
+    "xtail": ("pfet_01v8", 200.0, 1.0, 8),
+    "xinp": ("pfet_01v8_lvt", 600.0, 1.0, 24),
+    "xinn": ("pfet_01v8_lvt", 600.0, 1.0, 24),
+    "xsinkp": ("nfet_01v8", 600.0, 6.0, 24),
+    "xsinkn": ("nfet_01v8", 600.0, 6.0, 24),
     "xcasp": ("nfet_01v8", 80.0, 1.0, 8),
     "xcasn": ("nfet_01v8", 80.0, 1.0, 8),
     "xpcasp": ("pfet_01v8_lvt", 120.0, 1.0, 12),
@@ -49,6 +49,7 @@ RES_GAP = 1.4         # poly gap between the degeneration resistors (rpm.2 0.84 
 RES_HEAD = 2.16       # resistor contact heads
 CAS_GAP = 2.0         # sinks to the nmos cascodes
 ENTRY_Y = 0.4         # fold and vbpc entries above the stage's bottom
+SINK_ROWS = 3         # sink rows between p-taps, each n-diffusion within 15 um of one (LU.2)
 
 
 finger = partial(devices.finger, SIZES)
@@ -177,18 +178,33 @@ def draw_stage1(cell, x, y, half, fold_x=4.6):
     x_vss, x_vdd = half - VSS_EDGE, half - VDD_EDGE
     x_switch = half - SWITCH
 
-    # nmos row: sinks in common centroid, a cascode either side
+    # nmos rows: sinks in common centroid in rows between p-taps, a cascode either side of the first
+    if ns % (4 * SINK_ROWS):
+        raise ValueError("each sink row holds whole ABBA units of both sinks")
     y_fold = ENTRY_Y
     y_tap0 = y_fold + 0.6
     tap0 = c.to_local(tap(c, "ptap", -(x_vss + 0.4), y_tap0, x_vss + 0.4, y_tap0 + TAP_H))
     y_n = y_tap0 + TAP_H + TAP_GAP
-    sink_len = row_length(ns * 2 + 2, ls)
-    sinks = unit_row(c, -sink_len / 2, y_n, "nmos", ws, ls, centroid(ns // 2), {"A": "vbn", "B": "vbn"},
-                     "vss")
-    down_to(c, sinks["sources"] + sinks["dummies"], tap0.center().y)
+    row_fingers = ns // SINK_ROWS
+    sink_len = row_length(row_fingers * 2 + 2, ls)
+    sink_pitch = ws + GATE_GAP + BAR_H + 0.5 + TAP_H + TAP_GAP
+    sink_rows, taps = [], [tap0]
+    for r in range(SINK_ROWS):
+        y_row = y_n + r * sink_pitch
+        row = unit_row(c, -sink_len / 2, y_row, "nmos", ws, ls, centroid(row_fingers // 2),
+                       {"A": "vbn", "B": "vbn"}, "vss")
+        down_to(c, row["sources"] + row["dummies"], taps[-1].center().y)
+        y_tap = y_row + ws + GATE_GAP + BAR_H + 0.5
+        taps.append(c.to_local(tap(c, "ptap", -(x_vss + 0.4), y_tap, x_vss + 0.4, y_tap + TAP_H)))
+        sink_rows.append(row)
+    sinks, tap1, y_tap1 = sink_rows[0], taps[-1], y_tap
     y_bar_sink = y_n + ws + GATE_GAP + BAR_H / 2
-    y_tap1 = y_n + ws + GATE_GAP + BAR_H + 0.5
-    tap1 = c.to_local(tap(c, "ptap", -(x_vss + 0.4), y_tap1, x_vss + 0.4, y_tap1 + TAP_H))
+
+    # the rows' gate bars joined on met3 along the axis
+    y_bars = [y_bar_sink + r * sink_pitch for r in range(SINK_ROWS)]
+    for yb in y_bars:
+        stack(c, 0, yb, "met1", "met3")
+    wire(c, "met3", 0, y_bars[0], 0, y_bars[-1], LINE_W)
     cas_len = row_length(nc, lc)
     x_cas = -(sink_len / 2 + CAS_GAP + cas_len)
     x_out = x_cas + cas_len / 2
@@ -275,6 +291,11 @@ def draw_stage1(cell, x, y, half, fold_x=4.6):
         cols = [L(b) for b in cas["sd"]]
         strap(k, cols[0::2] + drains, y_fold_sink[side])
         strap(k, pair_drains, y_fold_pair[side])
+        for r in range(1, SINK_ROWS):
+            y_strap = y_n + r * sink_pitch + (0.25 if side == "p" else 0.5) * ws
+            row_drains = [b if side == "p" else flip(b) for b in sink_rows[r]["drains"][own]]
+            strap(k, row_drains, y_strap, x1=-fold_x)
+            stack(k, -fold_x, y_strap, "met2", "met3")
         stack(k, -fold_x, y_fold, "met2", "met3")
         stack(k, -fold_x, y_fold_sink[side], "met2", "met3")
         stack(k, -fold_x, y_fold_pair[side], "met2", "met3")
@@ -354,8 +375,8 @@ def draw_stage1(cell, x, y, half, fold_x=4.6):
         # supply verticals and the strips they tie
         wire(k, "met2", -x_vdd, y_fold - 0.2, -x_vdd, y_bus, RAIL_W)
         wire(k, "met2", -x_vss, y_fold - 0.2, -x_vss, tap1.center().y, RAIL_W)
-        for yv in (tap0.center().y, tap1.center().y):
-            stack(k, -x_vss, yv, "met1", "met2", 2, 2)
+        for strip in taps:
+            stack(k, -x_vss, strip.center().y, "met1", "met2", 2, 2)
         stack(k, -x_vdd, y_bus, "met1", "met2", 2, 2)
 
     ports["vdd"] = ("met1", c.t * box(-x_vdd, y_bus - BUS_W / 2, x_vdd, y_bus + BUS_W / 2))

@@ -13,8 +13,8 @@ xinn foldn gn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=24 ad=174 as=17
 * folding sinks, 100 uA each, at least the tail current so that a slewing pair cannot starve a branch
 * w/l = 100 copies the reference at ten times its current, 0.10 V past saturation at ss_cold with
 * the pair 0.12 V past saturation at a 0.2 V input (ff_hot); l = 6 for the area against flicker noise
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=6 nf=8 ad=174 as=174 pd=604.6 ps=604.6
-xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=6 nf=8 ad=174 as=174 pd=604.6 ps=604.6
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=6 nf=24 ad=174 as=174 pd=613.9 ps=613.9
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=6 nf=24 ad=174 as=174 pd=613.9 ps=613.9
 
 * nmos cascodes, l = 1 for the first-stage gain
 * w = 80 (was 40) lifts the folded nodes about 30 mV, so the sinks sit further into saturation

@@ -44,5 +44,12 @@ Runs on the extracted blocks of commit 2602d15, each with `signoff sim signoff/c
 | trim_cover, 30 samples | 2.47 | 5.75 | ss_hot |
 | core reach | 7.44 mV | 7.64 mV | ss_hot |
 | model_lsb | 35.82 µV | 36.40 µV | tt |
+| calibrated offset, nominal | +1.4 µV | +2.9 µV | tt |
+| drift, nominal | 0.96 µV/°C | 0.58 µV/°C | tt |
+| drift, worst of 30 samples | 3.59 µV/°C | 1.55 µV/°C | tt |
+
+The drift over 30 samples comes from `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30`.
+
+The new instances and sizes redrew the mismatch samples. Read with the trim testbench at the four corners after the first LVS match of the drawn design, every corner holds at least one sample above +300 µV (two at tt, ss_cold and ss_hot, one at ff_hot, +1134 µV) and at least three below −300 µV before trim, so both DACs still step in the calibrations of the sign-off.
 
 The headroom comes from the stage-1 testbench (`signoff sim crossings/coifa_crossings.toml stage1 --schematic`), which reads schematic node names. The sinks keep 0.101 V past saturation at ss_cold (0.100 V with a 0.7 V input), the pair keeps 0.123 V at a 0.2 V input at ff_hot, and A1 is at least 68.0 dB at 0.45 V (ss_hot) and 66.0 dB at a 0.2 V input at ff_hot.

@@ -47,6 +47,9 @@ Runs on the extracted blocks of commit 2602d15, each with `signoff sim signoff/c
 | calibrated offset, nominal | +1.4 µV | +2.9 µV | tt |
 | drift, nominal | 0.96 µV/°C | 0.58 µV/°C | tt |
 | drift, worst of 30 samples | 3.59 µV/°C | 1.55 µV/°C | tt |
+| calibrated offset, 9 samples | −79.6 µV at 0.2 V | −60.0 µV at 0.2 V | ff_hot |
+| shift from 0.45 V to 0.2 V, nominal | −36.0 µV | −38.8 µV | ff_hot |
+| shift from 0.45 V to 0.2 V, 9 samples | six over 40 µV, worst −58.1 µV | four over 40 µV, worst −56.5 µV | ff_hot |
 
 The drift over 30 samples comes from `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30`.
 

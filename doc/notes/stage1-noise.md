@@ -14,7 +14,7 @@ The stage now runs its tail at 100 µA (200/1), and each sink carries 100 µA, t
 
 Attempt 1 is the hand budget of the architecture. It meets the 1 kHz row with room, but at 1 MHz the sinks' thermal noise still gives 81% of the power, and the hot corners miss 18 nV/√Hz. At ff_hot each sink's gm is 2.2 times the pair device's, and per unit of gm the sink gives about 2.8 times the pair's thermal noise in the kit's model, so the sink's gm_s/gm1² is the only term that counts.
 
-Two other levers were tried on the schematic of attempt 1 and dropped. Sinks at W/L = 75 instead of 100 cut their gm by a few percent, gave 18.96 nV/√Hz at ff_hot in place of 19.22, and took 9 mV of the sinks' margin past saturation at ss_cold, which has none to spare. A tail and sinks of 120 µA gave 18.15 nV/√Hz at ff_hot, still a miss, and would leave the supply power close to its 1.05 mW budget.
+Two other levers were tried on the schematic of attempt 1 and dropped. Sinks at W/L = 75 instead of 100 cut their gm by a few percent, gave 18.96 nV/√Hz at ff_hot in place of 19.22, and took 9 mV of the sinks' margin past saturation at ss_cold, which has none to spare. A tail and sinks of 120 µA gave 18.15 nV/√Hz at ff_hot, still a miss, at a higher supply current.
 
 Attempt 2 doubles the pair's width at the same current. The pair sits in moderate inversion, so gm1 rises 9% and the 1 MHz noise power falls by about 19%. The larger gate and well capacitance on the common source cost phase margin (54° at ff_hot with Cc at 36 µm), which the larger Cc gives back. The pair's margin past saturation at a 0.2 V input at ff_hot stays at 0.12 V, as in the second release.
 
@@ -22,7 +22,7 @@ Attempt 2 doubles the pair's width at the same current. The pair sits in moderat
 
 The first sinks at l = 6 copied the reference at l = 4 (40/4) with the same W/L, and carried 86 µA in place of 100 µA. The branch current fell to 36 µA, the gain A1 fell to 60.3 dB at ss_hot and the NMOS cascode on the mirror side was left 0.12 V at ss_cold. The reference and its two copies (`xref`, `xmirp`, `xmirpc`) are now 60/6, the sinks' length.
 
-The first drawing of the sinks used fingers of 75 µm in one row. Magic's DRC reported LU.2 (N-diffusion more than 15 µm from a p-tap) on every sink finger, and on the bias's reference group, whose 15 µm fingers had a tap on one side only. The sinks are now drawn in three rows of 25 µm fingers with a p-tap strip between rows, and the bias row has a second p-tap strip above its gate bars, in li only so that the met1 gate stubs cross it.
+The first drawing of the sinks used fingers of 75 µm in one row. Magic's DRC reported LU.2 (N-diffusion more than 15 µm from a p-tap) on the sink fingers (19 places), and on the bias's reference group, whose 15 µm fingers had a tap on one side only. The sinks are now drawn in three rows of 25 µm fingers with a p-tap strip between rows, and the bias row has a second p-tap strip above its gate bars, in li only so that the met1 gate stubs cross it.
 
 At the new noise level the noise bench's post script stopped, because the parts that it adds up fell 1.2% short of the output noise. The testbench's own resistors (`rin`, `rfb`, named `onoise_rin` and so on) were left out of the sum. They now count toward it.
 

@@ -13,6 +13,6 @@ The code's weight drifts by 0.016 µV/°C to 0.026 µV/°C a code (0.021 on aver
 
 Sample 23 carries the largest offset of the 30 (−3.38 mV, about 2.8 sigma), so it needs the largest code. From 25 °C to 105 °C its offset at code 0 grows by 3.3% in magnitude while the LSB of its DAC falls by 5.1%, and the held code under-corrects by both. The two parts therefore add in the negative samples, while in the positive samples with large codes (15, 17, 20) they partly cancel. The rise of the worst drift is therefore the weight term of a large code, 2.19 µV/°C for sample 23, which the first release's flat LSB did not have, on a sample whose own drift (2.30 µV/°C) is near the worst of the set. The mean drift over the 30 samples is 1.34 µV/°C (1.10 µV/°C in the first release), and every sample stays within the stretch limit of 5 µV/°C.
 
-Fix: none in the second release's stage 1. The first stage of the noise redesign scales the trim reference copy with the tail, and its LSB slope and drift are given below.
+Fix: none in the second release's stage 1. The first stage resized for noise scales the trim reference copy with the tail (`xmirt` at 5.8/1 µm in two fingers), and its LSB reads 36.7 µV, 36.5 µV and 35.0 µV at −40 °C, 25 °C and 105 °C, a fall of 4.0%, so the weight term per code is nearly unchanged. Its pair and sinks have twice and three times the area, however, and the spread of the offsets before trim over the 30 samples fell from 1.17 mV to 0.71 mV (largest code −39, was −89). The worst drift of the 30 samples is now 1.55 µV/°C (sample 6, code −39) and the mean 0.65 µV/°C, and the nominal circuit drifts by 0.58 µV/°C. A trim reference that holds the LSB flat over temperature again would take the remaining weight term off the large codes.
 
-Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30 -j 1 --out build/trace/drift` on commit 11a68a1 (the second release's stage 1 with the split drift bench), and the LSB from the drift bench's deck at codes +16, 0 and −16 of the nominal circuit over the same temperature sweep.
+Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30 -j 1 --out build/trace/drift` on commit 11a68a1 (the second release's stage 1 with the split drift bench) and on commit 2602d15 (the stage resized for noise), and the LSB from the drift bench's deck at codes +16, 0 and −16 of the nominal circuit over the same temperature sweep, on both.

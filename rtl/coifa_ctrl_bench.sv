@@ -27,6 +27,11 @@ module coifa_ctrl_bench;
   real        ugf_hz = 4.1e7;
   real        comp_offset_v = 0.0;
   real        release_offset_v = 0.0;
+
+  // noiseless: the bench checks the controller's rule, and the model's noise has its own bench
+  real        noise_v[1024] = '{default: 0.0};
+  int         noise_points = 0;
+  real        noise_step_s = 100.0e-9;
   logic       cal;
   logic       hold;
   logic       strobe;

@@ -46,11 +46,11 @@ build/extracted/coifa_core_merged.spice: spice/coifa_stage1.spice spice/coifa_tr
 check:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# calibration at the typical corner: the nominal circuit and mismatch samples 1 to 3, of which
-# sample 3 is positive before trim, so that both DACs step
+# calibration at the typical corner: the nominal circuit and mismatch samples 1 to 4, of which
+# sample 4 is positive before trim and sample 3 well negative, so that both DACs step
 calibrate: cosim layout extract
-	@status=0; $(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 3 -j 4 || status=1; \
-	for run in tt tt_sample_1 tt_sample_2 tt_sample_3; do \
+	@status=0; $(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 4 -j 5 || status=1; \
+	for run in tt tt_sample_1 tt_sample_2 tt_sample_3 tt_sample_4; do \
 	  n=$$(grep -cE $(FIGURES) $(RUNS)/$$run/run.log); \
 	  [ "$$n" = 4 ] || { echo "$$run: a figure is missing from its log"; exit 1; }; \
 	  printf '%-12s' $$run; \

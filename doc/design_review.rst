@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10, and the review of the first release and of the second release plan added R4.1 to R4.10, of which R4.3, R4.9 and R4.10 and the DAC records of R4.8 belong to the retained code and its periodic re-trim.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the longest run). Nothing was simulated in that review, so its capacitances and poles were estimates. Every finding below was fixed in the architecture, and each is covered by the bench or run in the last column. A second reading of the plan added one case (R2.1), which restates DR6 from the side of the sign-off rows. The review of the first landing added the cases R3.1 to R3.10, and the review of the first release and of the second release plan added R4.1 to R4.10, of which R4.3, R4.9 and R4.10 and the DAC records of R4.8 belong to the retained code and its periodic re-trim. The review of the second release and of the third release plan added R5.1 to R5.12. The rows below enter the cases on the first stage's noise, the calibration under that noise, the re-trim reach and the controller's wiring (R5.1 to R5.6, R5.8, R5.10 to R5.12). R5.7 and R5.9 concern the drawn macro with the controller, which is not built yet.
 
-Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. The rows R4.1 to R4.8 take their figures from the clean-clone run of commit b019085 (``make test``), in which every analog block is drawn and every bench simulates the extracted netlists. The rows R4.3, R4.9 and R4.10, and the parts of R4.5 and R4.8 on the retained code, take theirs from the clean-clone run of commit 39e05ce, which adds it. Other figures name the command that produced it, run from the project root after ``make cosim``, ``make layout`` and ``make extract``.
+Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated wire loads. Where the row now gives an extracted figure, it comes from the clean-clone run of commit ce8e739 (``make test``), which simulates the drawn core's merged extracted netlist, or, where the row names it, from the clean-clone run of commit ec21e48, after the trim reference change of R3.5. The rows R4.1 to R4.8 take their figures from the clean-clone run of commit b019085 (``make test``), in which every analog block is drawn and every bench simulates the extracted netlists. The rows R4.3, R4.9 and R4.10, and the parts of R4.5 and R4.8 on the retained code, take theirs from the clean-clone run of commit 39e05ce, which adds it. The rows R5.1 to R5.12 take their figures from the clean-clone run of commit 95519d4 (``make test``), where they name no other run. Other figures name the command that produced it, run from the project root after ``make cosim``, ``make layout`` and ``make extract``.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,53 @@ Figures of the rows DR1 to R2.1 were first taken on the schematic with estimated
      - minor
      - One runner, ``benches/ngspice_run.py``, for every command bench (drift, retrim, model, weights and the datasheet's re-trim curve). It writes NAME.sp and NAME.log, fails on a non-zero exit, on any line with an error word, on a figure that is missing, printed twice or not a finite number, and on a time-out, which ends the simulator's process group. The model bench's adapted calibration deck renames its measure ``error_flag``, which the stricter rule rejected (see the note on that measure).
      - ``make check``: tests/test_ngspice_run.py runs a good log, a log with an error line, a missing or garbled figure, a failed simulator, a run past its time, and a bench that is ended while its simulator runs, with stand-in simulators. ``make test``: every command bench passes through it.
+   * - R5.1
+     - The folding sinks, not the input pair, set the noise. The noise bench on the second release's extracted blocks read 123.5 nV/√Hz at 1 kHz and 26.4 nV/√Hz at 1 MHz at tt (30.4 nV/√Hz at ff_hot), with 91% and 87% of the noise power from the two sinks.
+     - serious
+     - The noise bench (``benches/noise.sp``) and the rows ``noise_1k`` (80 nV/√Hz) and ``noise_1m`` (18 nV/√Hz) at tt, ss_hot and ff_hot. The tail runs at 100 µA, each sink carries 100 µA at 600/6 µm with its reference at 60/6 µm, the pair is 600/1 µm, the trim reference copy ``xmirt`` is 5.8/1 µm so that the DAC current scales with gm1, and the Miller capacitor is 42 µm square with the nulling resistor at 1 µm by 5 µm. The core, the bias and stage 2 are redrawn (see the note on the first stage resized for noise).
+     - ``make test`` (rows noise_1k and noise_1m): 52.5, 52.9 and 53.2 nV/√Hz at 1 kHz and 15.2, 17.6 and 17.7 nV/√Hz at 1 MHz at tt, ss_hot and ff_hot, 2.05 µV rms from 0.1 Hz to 10 Hz at tt, and the sinks' share 79% and 82% at tt. The core's poly resistors make noise (0.20% and 2.4% of the power at tt). The baseline on the second release, ``signoff sim signoff/coifa.toml noise --corner tt,ss_cold,ss_hot,ff_hot`` at commit 44f4079: 123.5, 120.8, 123.1 and 123.2 nV/√Hz at 1 kHz, 26.4, 21.7, 30.3 and 30.4 nV/√Hz at 1 MHz, 4.83 µV rms at tt. Every other budget holds: supply power 0.921 mW at tt (budget 1.05 mW), phase margin 67.9° and UGF 33.5 MHz at ff_hot, DC gain at least 95.1 dB, reach 7.64 mV (core configuration, ss_hot), LSB 36.40 µV at tt, trim cover 5.75 (ss_hot, sample 6), and in ``signoff sim crossings/coifa_crossings.toml stage1 --schematic`` the sinks 0.101 V past saturation at ss_cold, the pair 0.123 V at 0.2 V at ff_hot and A1 at least 66.0 dB. The drift of 30 samples at tt fell from 3.59 µV/°C to 1.55 µV/°C at worst (see the note on the drift of the trimmed samples).
+   * - R5.2
+     - Every signed-off calibration was noiseless, because ngspice's devices make no noise in a transient. With noise added in series with the pair's gate, one of three calibrations froze 2 LSB from the noiseless code.
+     - serious
+     - The model takes an input-referred noise term, sized at each corner from a ``.noise`` run of the follower on the same netlists, made by a seeded generator from 0.01 Hz to 5 MHz at 100 ns points, added to the offset and integrated through every release. The model bench calibrates 100 seeds at each corner and the row ``cal_noise_code_error`` holds the largest distance from the noiseless code at 1 code.
+     - ``make test`` (row cal_noise_code_error): 100 of 100 seeds on the noiseless code at every corner (codes 0, +4, +2 and −4). On the second release's first stage (``signoff sim signoff/coifa.toml model --corner tt,ss_cold,ss_hot,ff_hot``, commit d5c9c2b) 9, 4, 24 and 14 of 100 seeds moved the code by 2 codes at tt, ss_cold, ss_hot and ff_hot, and none by 1 code. ``make check``: the generator returns a known density within 25% at 13 frequencies from 0.2 Hz to 4 MHz over 40 seeds and catches a factor of 2, and the runner treats a constant noise as an offset.
+   * - R5.3
+     - The plan's re-trim starts at 2 LSB and halves only at a reversal, so 100 clocks reach 11.75 LSB, and 16,387 of the re-trim sweep's 65,919 cases missed.
+     - serious
+     - A re-trim starts at 8 LSB and halves its step after every decision down to 1 LSB, and freezes after four steps of 1 LSB whose decisions hold a reversal. The power-up calibration keeps its rule. A planted fault (``retrim_freezes_without_reversal``) freezes a re-trim after four steps of 1 LSB without the reversal.
+     - ``make -C rtl bench`` (rows logic_bench and retrim_sweep through the ``rtl`` bench): 16,431 cases, 0 failures, 0 of the sweep's 65,919 re-trims missed, the longest 67 clocks with the null unmoved, moved by 6 LSB or by 16 LSB. The planted fault gives 83,212 failed cases on a patched copy and is caught by logic_bench in ``make test``. The transistor re-trims of the ``retrim`` bench take 67 cycles at the four corners, nominal and both samples (row retrim_cycles). Every calibration sweep record of ``make model-records`` is unchanged by the new rule. ``make flow``: setup slack 57.632 ns, hold slack 0.159 ns, 0 violations, 627 cells.
+   * - R5.4
+     - The first noise budget (50 nV/√Hz and 15 nV/√Hz, the sinks at 30%) could not be met within the headroom, reach, phase and power budgets, and the plan's own sizing (attempt 1: tail 100 µA, sinks 600/6 µm, pair 300/1 µm, Cc 38 µm) still read 18.9 nV/√Hz and 19.2 nV/√Hz at 1 MHz at ss_hot and ff_hot on the schematic, because the hot corners carry about 40% more white noise power than tt, not 15%.
+     - serious
+     - Budgets of 80 nV/√Hz and 18 nV/√Hz, the sinks' share reported, the trim reference scaled with the tail, and the power budget at 1.05 mW. Attempt 2 doubles the pair's width at the same current, which raises gm1 by 9% in moderate inversion, and takes the phase back with a larger Miller capacitor.
+     - The design note on the first stage resized for noise: attempt 1 read 60.1 nV/√Hz at 1 kHz and 16.1, 18.9 and 19.2 nV/√Hz at 1 MHz at tt, ss_hot and ff_hot on the schematic; attempt 2 read 51.9 nV/√Hz and 14.7, 17.2 and 17.3 nV/√Hz on the schematic, and the figures of R5.1 drawn. Two further levers on attempt 1 were dropped: sinks at W/L 75 (18.96 nV/√Hz at ff_hot, 9 mV less sink margin at ss_cold) and a tail and sinks of 120 µA (18.15 nV/√Hz). The margin of noise_1m at ff_hot is 1.6%.
+   * - R5.5
+     - A drawn top has no node where a bench can add a source in series with the pair's gate, and a transistor run with noise at 10 ns points costs about twice a calibration.
+     - serious
+     - The statistics come from the model. One transistor cross-check at tt runs outside CI (``make noise-crosscheck``) in a bench-only copy of the top made at build time from the top's netlist, with three of the model's seeds as PWL sources in series with ``gp``, the noise ending after the 250-cycle bound and the offset read 1 µs to 3 µs after it.
+     - ``make noise-crosscheck`` at commit 8449520 (second release's first stage): seeds 1, 16 and 73 froze at codes 0, +2 and −2 in 127, 100 and 100 cycles on the transistors, the model's codes and cycles for the same seeds, and the noiseless run froze at code 0 in 100 cycles in both (record in the model records).
+   * - R5.6
+     - The residual budget (90 µV) and the shift budget (40 µV) leave 20 µV of the 150 µV limit, so a noise error of 2 LSB (77 µV at ff_hot) would take the worst sample near ground past the limit.
+     - serious
+     - The row ``cal_noise_code_error`` at 1 code at every corner. A power-up calibration freezes only even codes away from full scale, because every step above 1 LSB is even and exactly four steps of 1 LSB come before the freeze, so a code that noise moves moves by 2 codes, and the row holds only where no seed moves the code (see the note on noise moving the frozen code).
+     - ``make test``: row cal_noise_code_error 0 codes at every corner, which holds because no seed moved the code. With the second release's first stage every corner read 2 codes (see R5.2). The calibrated offsets of the nine samples stay within 60.0 µV at 0.2 V and 67.7 µV at 0.7 V.
+   * - R5.8
+     - The second release's CI took 1,057 s on 8 cores, and transistor noise calibrations would have added 8 to 12 minutes.
+     - serious
+     - The noise statistics run in the model, within the model bench, and the noise bench is one ``.noise`` run at three corners.
+     - ``.ci/run`` on a clean clone of commit 95519d4 with an empty HOME: 2,584 s on 8 cores, 17,468 s of CPU time, every configuration SIGNOFF PASS. The 25-minute aim is missed on this machine. One calibration transient took 164 s alone and about 5 minutes with eight at once, and the second release's netlists took 171 s alone, so the design did not slow the run, while the second release's own clean-clone run (1,057 s) was made on a faster machine. The noise statistics cost 4.3 s to 6.3 s a corner, and the noise bench about 20 s a corner. The flow bench, which starts after the transistor benches and shares the cores with them, passed its 10-minute limit in a first run of commit 1f74b1d, and its limit is now 30 minutes.
+   * - R5.10
+     - Every change of stage 1 redraws the mismatch samples, and a sign row failed once after such a redraw.
+     - minor
+     - The signs of the nine samples were read with the trim testbench at the four corners right after the first LVS match of the redrawn core and bias, before other work. No size was chosen for the draws.
+     - ``signoff sim signoff/coifa.toml trim --corner tt,ss_cold,ss_hot,ff_hot --samples 9`` after the first LVS match of the redrawn core and bias (commit 2602d15): at least one sample above +300 µV at every corner (sample 5 at +1317 µV, +1429 µV, +1396 µV and +1134 µV; sample 4 at +417 µV, +453 µV and +490 µV at tt, ss_cold and ss_hot) and at least three below −300 µV. The rows cal_sample_positive and cal_sample_negative in ``make test``: at least 1 of 9 samples above +300 µV (ff_hot, sample 5) and at least 3 of 9 below −300 µV at every corner.
+   * - R5.11
+     - The search and 23 steps of 1 LSB reach 38 LSB within the 27-step limit, and a stored code far from the null ended after 247 clocks with ``range_err`` and a code far from the null.
+     - minor
+     - The controller's bench re-trims every code with the null moved by 17 LSB to 40 LSB either way in quarter steps, each of which must end within 1 LSB of the null or with ``range_err``. The datasheet tells the system to pulse ``start`` after a re-trim's ``range_err``.
+     - ``make -C rtl bench``: 98,112 re-trims from every code with the null moved by 17 LSB to 40 LSB either way, 0 failures. Every change up to 36.75 LSB freezes within 1 LSB, and every one of the 11,800 ``range_err`` endings is at 37 LSB or more, after 247 clocks at the step limit. A null beyond full scale and more than 38 LSB away stops one code short of full scale with ``range_err`` (see the note on the step limit before full scale).
+   * - R5.12
+     - The controller's bridges, ``d_cosim`` instance and buffers were written twice, in the calibration testbench and in the ``retrim`` bench's deck. The README repeats the datasheet, and shared layout helpers live in a block's script.
+     - minor
+     - ``benches/controller.inc`` holds the bridges, the instance and the buffers for the calibration testbench, the ``retrim`` bench and the noise cross-check. The ``d_cosim`` model line stays in each deck, because only the sign-off completes ``$ROOT`` in an included file and the command benches hand their decks to ngspice (see the note on the controller include). The README and the layout helpers belong to the drawn macro and are not changed here.
+     - ``signoff sim signoff/coifa.toml calibration --corner tt --samples 2`` before and after the include: the same pre-trim offset, code, cycles and offsets at 0.45 V, 0.2 V and 0.7 V for the nominal circuit and both samples (for example sample 2: −451.722 µV, code −12, 100 cycles, −19.7288 µV). The ``retrim`` bench at tt gave the same figures before and after, and the model bench at tt passes its rows with the include.

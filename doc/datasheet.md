@@ -73,45 +73,48 @@ The controller `coifa_ctrl` drives the calibration pins.
 
 ## Operation
 
-After reset release the controller waits 64 clocks so that the bias and the trim reference settle, then calibrates in steps of nine clocks. In each step the output is held at vcm for one clock and released for eight, and the comparator decides the sign of the output at the end of the step. The step starts at 2^gamma0 LSB and halves at each sign reversal, and the code freezes after four steps of one LSB. Outside calibration `cal` and `hold` are low, the inputs reach the pair through the series gates, and the frozen code stays on the DAC bits. One LSB is about 35.8 µV at the input at tt. The trim reference current falls with temperature as the input pair's gm does, so that the LSB holds over temperature.
+After reset release the controller waits 64 clocks so that the bias and the trim reference settle, then calibrates in steps of nine clocks. In each step the output is held at vcm for one clock and released for eight, and the comparator decides the sign of the output at the end of the step. The step starts at 2^gamma0 LSB and halves at each sign reversal, and the code freezes after four steps of one LSB. Outside calibration `cal` and `hold` are low, the inputs reach the pair through the series gates, and the frozen code stays on the DAC bits. One LSB is about 36.4 µV at the input at tt. The trim reference current falls with temperature as the input pair's gm does, so that the LSB stays within 4% from −40 °C to 105 °C (36.7 µV to 35.0 µV at tt).
 
 ## Electrical characteristics
 
-Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, res and cap high), ss_hot (1.7 V, 105 °C, res and cap high) and ff_hot (1.9 V, 105 °C, res and cap low), with the clock at 5 MHz and the load of 2 pF in parallel with 20 kΩ. The figures come from the run of `make test` on a clean clone of commit 39e05ce, in which every row that the run of commit b019085 also judged had the same figure. Every block is drawn, and every run simulates the extracted netlists (the core and the bias merged), wired by the top schematic.
+Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, res and cap high), ss_hot (1.7 V, 105 °C, res and cap high) and ff_hot (1.9 V, 105 °C, res and cap low), with the clock at 5 MHz and the load of 2 pF in parallel with 20 kΩ. The figures come from the run of `make test` on a clean clone of commit 95519d4. Every block is drawn, and every run simulates the extracted netlists (the core and the bias merged), wired by the top schematic.
 
 | Characteristic | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Offset after calibration, follower at 0.45 V | ≤ 150 µV | +1.4 µV | −13.3 µV | −28.3 µV | +16.1 µV | extracted blocks |
-| Offset after calibration, nine mismatch samples | ≤ 150 µV | −19.7 to +26.0 µV | −40.7 to +23.8 µV | −46.2 to +22.4 µV | −34.1 to +26.6 µV | extracted blocks |
-| Offset with the frozen code, follower at 0.2 V | ≤ 150 µV | +6.2 µV | −8.2 µV | −15.4 µV | −19.9 µV | extracted blocks |
-| Offset with the frozen code at 0.2 V, nine samples | ≤ 150 µV | −20.9 to +32.8 µV | −49.7 to +44.7 µV | −39.2 to +43.0 µV | −79.6 to −3.1 µV | extracted blocks |
-| Offset with the frozen code, follower at 0.7 V | ≤ 150 µV | −1.7 µV | −15.8 µV | −34.0 µV | +14.3 µV | extracted blocks |
-| Offset with the frozen code at 0.7 V, nine samples | ≤ 150 µV | −20.5 to +30.7 µV | −36.1 to +15.2 µV | −47.2 to +15.2 µV | −37.7 to +29.7 µV | extracted blocks |
-| Calibration cycles from `cal` rising | ≤ 250 | 100 | 91 | 109 | 100 | extracted blocks |
-| Calibration cycles, nine mismatch samples | ≤ 250 | 91 to 118 | 91 to 109 | 91 to 118 | 82 to 118 | extracted blocks |
-| Offset before trim, nominal (reported only) | none | +1.4 µV | +177.6 µV | +93.3 µV | −292.8 µV | extracted blocks |
-| Trim reach over pre-trim offset, worst of 30 samples | ≥ 1.2 | 2.87 | 2.80 | 2.47 | 2.76 | extracted blocks |
-| Open-loop DC gain, output at 0.45 V | ≥ 80 dB | 95.1 dB | 96.8 dB | 90.4 dB | 91.9 dB | extracted blocks |
-| Unity-gain frequency | ≥ 30 MHz | 39.6 MHz | 49.9 MHz | 34.4 MHz | 35.6 MHz | extracted blocks |
-| Phase margin as a follower | ≥ 60° | 77.7° | 88.0° | 81.0° | 63.8° | extracted blocks |
-| Settling of a 0.2 V to 0.7 V step to 0.1% | ≤ 100 ns | 66.0 ns | 70.5 ns | 78.9 ns | 59.2 ns | extracted blocks |
-| Supply power outside calibration | ≤ 1.3 mW | 0.807 mW | | | | extracted blocks |
-| Start-up, supply ramp to output within 1 mV | ≤ 10 µs | 0.96 µs | 1.03 µs | 1.02 µs | 1.00 µs | extracted blocks |
+| Offset after calibration, follower at 0.45 V | ≤ 150 µV | +2.9 µV | −10.8 µV | −4.7 µV | −11.2 µV | extracted blocks |
+| Offset after calibration, nine mismatch samples | ≤ 150 µV | −31.5 to +34.6 µV | −31.1 to +31.0 µV | −11.6 to +13.8 µV | −30.1 to +49.6 µV | extracted blocks |
+| Offset with the frozen code, follower at 0.2 V | ≤ 150 µV | +5.4 µV | −8.0 µV | +2.9 µV | −49.9 µV | extracted blocks |
+| Offset with the frozen code at 0.2 V, nine samples | ≤ 150 µV | −48.3 to +50.3 µV | −56.5 to +50.8 µV | −21.0 to +22.1 µV | −60.0 to +4.7 µV | extracted blocks |
+| Offset with the frozen code, follower at 0.7 V | ≤ 150 µV | +1.8 µV | −11.1 µV | −6.8 µV | −11.1 µV | extracted blocks |
+| Offset with the frozen code at 0.7 V, nine samples | ≤ 150 µV | −30.3 to +21.0 µV | −22.7 to +45.7 µV | −19.6 to +25.2 µV | −22.5 to +67.7 µV | extracted blocks |
+| Calibration cycles from `cal` rising | ≤ 250 | 100 | 109 | 100 | 91 | extracted blocks |
+| Calibration cycles, nine mismatch samples | ≤ 250 | 91 to 118 | 82 to 127 | 91 to 127 | 91 to 118 | extracted blocks |
+| Offset before trim, nominal (reported only) | none | +2.9 µV | +117.4 µV | +57.3 µV | −169.7 µV | extracted blocks |
+| Trim reach over pre-trim offset, worst of 30 samples | ≥ 1.2 | 6.59 | 5.94 | 5.75 | 6.26 | extracted blocks |
+| Open-loop DC gain, output at 0.45 V | ≥ 80 dB | 99.2 dB | 100.9 dB | 95.1 dB | 96.1 dB | extracted blocks |
+| Unity-gain frequency | ≥ 30 MHz | 45.6 MHz | 72.9 MHz | 43.8 MHz | 33.5 MHz | extracted blocks |
+| Phase margin as a follower | ≥ 60° | 76.9° | 67.9° | 75.3° | 67.9° | extracted blocks |
+| Settling of a 0.2 V to 0.7 V step to 0.1% | ≤ 100 ns | 50.0 ns | 62.1 ns | 62.2 ns | 67.4 ns | extracted blocks |
+| Supply power outside calibration | ≤ 1.3 mW | 0.921 mW | | | | extracted blocks |
+| Start-up, supply ramp to output within 1 mV | ≤ 10 µs | 0.99 µs | 1.14 µs | 1.11 µs | 1.01 µs | extracted blocks |
+| Input-referred noise at 1 kHz, follower at 0.45 V | ≤ 80 nV/√Hz | 52.5 nV/√Hz | | 52.9 nV/√Hz | 53.2 nV/√Hz | extracted blocks |
+| Input-referred noise at 1 MHz | ≤ 18 nV/√Hz | 15.2 nV/√Hz | | 17.6 nV/√Hz | 17.7 nV/√Hz | extracted blocks |
+| Frozen code moved by the amplifier's noise, largest of 100 seeds | ≤ 1 code | 0 | 0 | 0 | 0 | model with the density of the extracted blocks |
 | Comparator decision, 5 mV about 0.45 V, other input 0.02 V to 1.6 V | ≤ 20 ns | 2.37 ns | 3.26 ns | 3.25 ns | 2.05 ns | extracted comparator |
 | Frozen code, model against transistors | ≤ 2 codes | 0 | 0 | 0 | 0 | model and extracted blocks |
-| Offset after a re-trim from the 27 °C code, follower at 0.45 V | ≤ 150 µV | −21.5 µV | −13.3 µV | −28.3 µV | +16.1 µV | extracted blocks |
-| Offset after a re-trim, mismatch samples 1 and 2 | ≤ 150 µV | −29.2 to +41.3 µV | −40.7 to +23.8 µV | −46.2 to +22.4 µV | −48.2 to −19.4 µV | extracted blocks |
-| Re-trim cycles from the `retrim` edge | ≤ 100 | 58 | 49 | 49 | 58 | extracted blocks |
-| Re-trim cycles, mismatch samples 1 and 2 | ≤ 100 | 49 to 58 | 49 to 58 | 49 to 58 | 58 to 67 | extracted blocks |
+| Offset after a re-trim from the 27 °C code, follower at 0.45 V | ≤ 150 µV | −38.2 µV | +21.2 µV | +26.3 µV | −11.2 µV | extracted blocks |
+| Offset after a re-trim, mismatch samples 1 and 2 | ≤ 150 µV | −46.6 to +20.3 µV | −30.5 to −12.1 µV | −35.0 to +10.2 µV | −27.8 to −6.9 µV | extracted blocks |
+| Re-trim cycles from the `retrim` edge | ≤ 100 | 67 | 67 | 67 | 67 | extracted blocks |
+| Re-trim cycles, mismatch samples 1 and 2 | ≤ 100 | 67 | 67 | 67 | 67 | extracted blocks |
 | Code after a re-trim, model against transistors | ≤ 2 codes | 0 | 0 | 0 | 0 | model and extracted blocks |
-| Input-referred trim LSB, mean of both DACs | 26.7 µV to 40 µV at tt | 35.82 µV | 31.70 µV | 30.30 µV | 38.56 µV | model bench, extracted blocks |
-| DNL at the binary carries | ≤ 0.5 LSB at tt | 0.033 LSB | 0.053 LSB | 0.024 LSB | 0.023 LSB | model bench, extracted blocks |
-| Offset drift after a 27 °C trim (stretch) | ≤ 5 µV/°C | 0.96 µV/°C | | | | extracted blocks |
-| Offset drift, mismatch samples 1 and 2 (stretch) | ≤ 5 µV/°C | 0.38, 1.82 µV/°C | | | | extracted blocks |
+| Input-referred trim LSB, mean of both DACs | 26.7 µV to 40 µV at tt | 36.40 µV | 31.92 µV | 30.85 µV | 39.57 µV | model bench, extracted blocks |
+| DNL at the binary carries | ≤ 0.5 LSB at tt | 0.037 LSB | 0.062 LSB | 0.025 LSB | 0.024 LSB | model bench, extracted blocks |
+| Offset drift after a 27 °C trim (stretch) | ≤ 5 µV/°C | 0.58 µV/°C | | | | extracted blocks |
+| Offset drift, mismatch samples 1 and 2 (stretch) | ≤ 5 µV/°C | 0.99, 0.71 µV/°C | | | | extracted blocks |
 
-A figure left blank is not judged at that corner, because the specification names one corner for it. The model bench's LSB and DNL rows are held at tt alone, and their figures at the other corners are printed by the same bench. The stretch row on the calibrated offset (at most 100 µV) holds at every corner. The offset rows at 0.2 V and 0.7 V are the project's own. The shift of the calibrated offset from 0.45 V to either end of the input range stays within 40 µV for the nominal circuit at every corner (−36.0 µV at ff_hot towards 0.2 V is the largest) and for every sample at tt, ss_cold and ss_hot, while six of the nine samples shift by 41 µV to 58 µV towards 0.2 V at ff_hot.
+A figure left blank is not judged at that corner, because the specification or the project names fewer corners for it. The model bench's LSB and DNL rows are held at tt alone, and their figures at the other corners are printed by the same bench. The stretch row on the calibrated offset (at most 100 µV) holds at every corner. The offset rows at 0.2 V and 0.7 V, the noise rows and the noise row of the model are the project's own. The shift of the calibrated offset from 0.45 V to either end of the input range stays within 40 µV for the nominal circuit at every corner (−38.8 µV at ff_hot towards 0.2 V is the largest) and for every sample at tt, ss_cold and ss_hot, while four of the nine samples shift by 45 µV to 57 µV towards 0.2 V at ff_hot.
 
-The re-trim rows at tt give the worse of the re-trims at −40 °C and 105 °C, and the stretch limit of 100 µV on the offset after a re-trim holds at every corner. The controller passes its self-checking bench around the model (16,426 cases, 0 failures) and its reset test in Icarus (0 outputs unknown after reset). Its re-trim sweep misses the 100-clock limit for a null that has moved by 12 LSB or more (16,387 of 65,919 re-trims), which the re-trim section explains. Through the stock OpenROAD flow on sky130hd it has 57.662 ns of setup slack at the slow corner, 0.145 ns of hold slack at the fast corner with a 5% derate, and no routing, antenna or DRC violation, in 681 cells and 6,412 µm² (a design area of 6,648 µm² with taps).
+The re-trim rows at tt give the worse of the re-trims at −40 °C and 105 °C, and the stretch limit of 100 µV on the offset after a re-trim holds at every corner. The controller passes its self-checking bench around the model (16,431 cases, 0 failures, and none of the 65,919 re-trims of the sweep missed) and its reset test in Icarus (0 outputs unknown after reset). Through the stock OpenROAD flow on sky130hd it has 57.632 ns of setup slack at the slow corner, 0.159 ns of hold slack at the fast corner with a 5% derate, and no routing, antenna or DRC violation, in 627 cells and 6,136 µm².
 
 ## Calibration sequence
 
@@ -123,7 +126,7 @@ The re-trim rows at tt give the worse of the re-trims at −40 °C and 105 °C, 
 | each LMS step | 9 clocks | `hold` high in clock 0, low in clocks 1 to 8, `strobe` rises in the middle of clock 8 |
 | code frozen | at most 308, which is 244 after `cal` rises (the 27-step limit) | `done` rises, `cal` and `hold` fall |
 
-The comparator's decision is sampled at the rising edge that starts the next step. The step starts at 2^gamma0 LSB (32 LSB with the default 5), halves at each sign reversal but never on the first decision, and the code freezes after four steps of 1 LSB. `range_err` rises with `done` when the code has stayed at full scale for four steps, or when 27 steps pass without a freeze. In the run above, with `rst_n` released at the end of the 1 µs supply ramp and gamma0 = 5, every calibration froze 146 to 182 clocks (29.2 µs to 36.4 µs) after reset release.
+The comparator's decision is sampled at the rising edge that starts the next step. The step starts at 2^gamma0 LSB (32 LSB with the default 5), halves at each sign reversal but never on the first decision, and the code freezes after four steps of 1 LSB. `range_err` rises with `done` when the code has stayed at full scale for four steps, or when 27 steps pass without a freeze. In the run above, with `rst_n` released at the end of the 1 µs supply ramp and gamma0 = 5, every calibration froze 146 to 191 clocks (29.2 µs to 38.2 µs) after reset release.
 
 ![Calibration of mismatch sample 2 at tt](calibration_tt.png)
 
@@ -152,7 +155,7 @@ The calibrated offset moves with temperature (see the drift curve), so the contr
 | `done` and `range_err` rise, null moved by 37.25 LSB or more | at most 247 | 49.4 µs |
 | next re-trim with `period` = k | 2^(k+9) after `done` | 205 µs (k = 1) to 3.36 s (k = 15) |
 
-The amplifier is off line while `cal` is high, which is at most 64 clocks (12.8 µs) whether the null has stayed put or moved by up to 16 LSB. A stored code that is loaded in the power-up wait, with `retrim` pulsed in the wait as well, gives a calibrated amplifier 128 clocks (25.6 µs) after reset release for a change of up to 16 LSB, against 146 to 182 clocks for a full calibration in the sign-off runs. The clock counts come from the controller's bench (`make -C rtl bench`), which re-trims every code with the null moved by up to 40 LSB in quarter steps. A change of exactly 37 LSB ends either way, depending on the code.
+The amplifier is off line while `cal` is high, which is at most 64 clocks (12.8 µs) whether the null has stayed put or moved by up to 16 LSB. A stored code that is loaded in the power-up wait, with `retrim` pulsed in the wait as well, gives a calibrated amplifier 128 clocks (25.6 µs) after reset release for a change of up to 16 LSB, against 146 to 191 clocks for a full calibration in the sign-off runs. The clock counts come from the controller's bench (`make -C rtl bench`), which re-trims every code with the null moved by up to 40 LSB in quarter steps. A change of exactly 37 LSB ends either way, depending on the code.
 
 `range_err` after a re-trim means that the null has moved further than a re-trim can follow, or beyond full scale, and the code that it leaves is the last one reached, not a trimmed one. The system must then pulse `start`, which calibrates from code 0 with the full search. A `range_err` from that calibration means that the offset lies beyond the trim range.
 
@@ -160,13 +163,13 @@ On the transistors the `retrim` testbench finds the 27 °C code of each corner's
 
 | Corner | Code at 27 °C | Offset with that code | Code after the re-trim | Offset after the re-trim | Cycles |
 |---|---|---|---|---|---|
-| tt, −40 °C | 0 | +51.1 µV | +2 | −21.5 µV | 67 |
-| tt, 105 °C | 0 | −73.2 µV | −2 | −4.8 µV | 67 |
-| ss_cold | +4 | +50.4 µV | +6 | −13.3 µV | 67 |
-| ss_hot | +4 | −28.2 µV | +4 | −28.3 µV | 67 |
-| ff_hot | −4 | −138.3 µV | −8 | +16.1 µV | 67 |
+| tt, −40 °C | 0 | +35.3 µV | +2 | −38.2 µV | 67 |
+| tt, 105 °C | 0 | −42.4 µV | −2 | +27.6 µV | 67 |
+| ss_cold | +3 | +21.2 µV | +3 | +21.2 µV | 67 |
+| ss_hot | +3 | −35.6 µV | +1 | +26.3 µV | 67 |
+| ff_hot | −2 | −90.4 µV | −4 | −11.2 µV | 67 |
 
-Mismatch samples 1 and 2 re-trim to within −48.2 µV to +41.3 µV in 67 cycles at the four corners, from stored-code offsets as large as −202.6 µV (ff_hot). Run: `signoff sim signoff/coifa.toml retrim --corner tt,ss_cold,ss_hot,ff_hot --samples 2 -j 2` at commit cd19ab7.
+Mismatch samples 1 and 2 re-trim to within −46.6 µV to +20.3 µV in 67 cycles at the four corners, from stored-code offsets as large as −111.6 µV (ff_hot, sample 2). Run: the `retrim` bench in `make test` on the clean clone of commit 95519d4.
 
 ![Offset after a 27 C trim against temperature for 30 mismatch samples at tt, with the 27 C code held and with the code nearest the null at each temperature](retrim_drift.png)
 
@@ -184,11 +187,11 @@ The follower loop is broken by Middlebrook's voltage and current injection betwe
 
 | Corner | Unity-gain frequency | Phase margin |
 |---|---|---|
-| ff_hot | 35.6 MHz | 63.8° |
-| ss_hot | 34.4 MHz | 81.0° |
-| ss_cold | 49.9 MHz | 88.0° |
+| ff_hot | 33.5 MHz | 67.9° |
+| ss_hot | 43.8 MHz | 75.3° |
+| ss_cold | 72.9 MHz | 67.9° |
 
-Run: `signoff sim datasheet/coifa_curves.toml loop --corner ff_hot,ss_hot,ss_cold`, commit b019085.
+Run: `signoff sim datasheet/coifa_curves.toml loop --corner ff_hot,ss_hot,ss_cold`, commit 95519d4.
 
 ### Step response
 
@@ -220,19 +223,34 @@ Run: `signoff sim datasheet/coifa_curves.toml rejection --corner tt,ss_cold,ff_h
 
 ### Input-referred noise
 
-The noise is an estimate from a small-signal `.noise` analysis of the follower outside calibration, referred to the input source. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise that the clocked comparator and the switches add during calibration, and the dither of the frozen code, are not included.
+The noise of the follower at 0.45 V outside calibration, code 0, comes from a small-signal `.noise` analysis on the extracted blocks, referred to the input source. The folding sinks still give most of the noise power, but the first stage's gm has doubled with its tail current, so their input-referred noise power has fallen to about a third of the second release's at 1 MHz and a sixth at 1 kHz. The noise testbench (`benches/noise.sp`) reads the density at 1 kHz and 1 MHz from a sweep that has points at both, integrates it from 0.1 Hz to 10 Hz, and sums the contributions of the two sinks.
+
+| Corner | Density at 1 kHz | Density at 1 MHz | 0.1 Hz to 10 Hz | Sinks' share at 1 kHz, 1 MHz |
+|---|---|---|---|---|
+| tt | 52.5 nV/√Hz | 15.2 nV/√Hz | 2.05 µV rms | 79%, 82% |
+| ss_hot | 52.9 nV/√Hz | 17.6 nV/√Hz | 2.04 µV rms | 78%, 81% |
+| ff_hot | 53.2 nV/√Hz | 17.7 nV/√Hz | 2.05 µV rms | 78%, 81% |
+
+The rows `noise_1k` (at most 80 nV/√Hz) and `noise_1m` (at most 18 nV/√Hz) are held at tt, ss_hot and ff_hot. The second release read 123.5 nV/√Hz at 1 kHz and 26.4 nV/√Hz at 1 MHz at tt, 4.83 µV rms from 0.1 Hz to 10 Hz, and 30.4 nV/√Hz at 1 MHz at ff_hot, with 91% and 87% of the power from the sinks. Run: the `noise` bench in `make test` on the clean clone of commit 95519d4.
 
 ![Input-referred noise density, estimate from .noise](noise.png)
 
-| Corner | Density at 1 kHz (estimate) | Output noise, 0.1 Hz to 100 MHz (estimate) |
-|---|---|---|
-| tt | 124 nV/√Hz | 249 µV rms |
-| ss_hot | 123 nV/√Hz | 297 µV rms |
-| ff_hot | 123 nV/√Hz | 307 µV rms |
+The curve is a `.noise` sweep of the same follower from 0.1 Hz to 100 MHz. The density is flicker noise below about 100 kHz and flattens near 15 nV/√Hz at tt above it. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of the clocked comparator and of the switches during calibration is not included. Run: `signoff sim datasheet/coifa_curves.toml noise --corner tt,ss_hot,ff_hot`, commit 95519d4.
 
-The density is flicker noise below about 100 kHz and flattens near 26 nV/√Hz above it.
+### Calibration under the amplifier's own noise
 
-Run: `signoff sim datasheet/coifa_curves.toml noise --corner tt,ss_hot,ff_hot`, commit b019085.
+Because the devices are silent in a transient, the effect of the amplifier's noise on a calibration comes from the real-number model. At each corner the model bench sweeps `.noise` of the follower on the extracted blocks from 0.01 Hz to 10 MHz, and a seeded generator (`benches/noise_sequence.py`) makes 100 sequences with that input-referred density from 0.01 Hz to 5 MHz at 100 ns points. Log-spaced tones with random phases and Rayleigh amplitudes carry the flicker noise down to 0.01 Hz, and one Gaussian sample a point carries the white floor. The model adds each sequence to its offset, integrates it through every release as it integrates the offset, and calibrates once for each seed. The seeds and the generator's settings are in `tests/cases/noise_seeds.txt`.
+
+| Corner | Noiseless code | Seeds on the noiseless code, 1 code off, 2 or more off | Largest distance | Second release, seeds 0 / 1 / 2 or more off |
+|---|---|---|---|---|
+| tt | 0 | 100 / 0 / 0 | 0 | 91 / 0 / 9 |
+| ss_cold | +4 | 100 / 0 / 0 | 0 | 96 / 0 / 4 |
+| ss_hot | +2 | 100 / 0 / 0 | 0 | 76 / 0 / 24 |
+| ff_hot | −4 | 100 / 0 / 0 | 0 | 86 / 0 / 14 |
+
+A power-up calibration freezes only even codes away from full scale, because every step above 1 LSB is even and exactly four steps of 1 LSB precede the freeze. A seed that moves the code therefore moves it by 2 codes. With the second release's first stage 4% to 24% of the seeds moved the code, while with the present first stage none of the 400 did, and the row `cal_noise_code_error` (at most 1 code) holds at every corner. Note that the row holds only while no seed moves the code, and a null that lies close to the middle between two even codes can still be moved by the noise.
+
+A transistor calibration at tt with seeds 1, 16 and 73 as PWL sources in series with `gp` (in a copy of the top made at build time) froze at the model's code and took the model's cycles in all three (codes 0, +2 and −2 with the second release's first stage). Runs: the `model` bench in `make test` on the clean clone of commit 95519d4 (4.3 s to 6.3 s for the 100 seeds of a corner), and on the second release's first stage `signoff sim signoff/coifa.toml model --corner tt,ss_cold,ss_hot,ff_hot` at commit d5c9c2b, where the noiseless codes were 0, +6, +4 and −8; the cross-check `make noise-crosscheck` at commit 8449520, on the second release's first stage.
 
 ### Offset before and after trim
 
@@ -240,9 +258,9 @@ The drift testbench searches for the code that nulls the follower's offset at 27
 
 ![Offset before and after trim over 30 mismatch samples at tt](offset_trim.png)
 
-Over 30 mismatch samples at tt the offset before trim spans −3.38 mV to +1.91 mV, and after trim −16.5 µV to +16.2 µV. The residual is the quantisation of one LSB. Note that this is the static optimum of the code, while the LMS controller freezes within about one LSB of it.
+Over 30 mismatch samples at tt the offset before trim spans −1.43 mV to +1.32 mV, and after trim −19.9 µV to +16.7 µV. The residual is the quantisation of one LSB. Note that this is the static optimum of the code, while the LMS controller freezes within about one LSB of it. The spread before trim is 0.71 mV rms, against 1.17 mV with the second release's first stage, because the pair and the sinks have two and three times the area.
 
-Run: `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30`, commit b019085.
+Run: `signoff sim datasheet/coifa_curves.toml drift --corner tt --samples 30` on the netlists of commit 2602d15, which the later commits leave unchanged.
 
 ### Offset drift
 
@@ -252,17 +270,17 @@ With the code of the 27 °C search held, the operating point is taken from −40
 
 | Run | Code | Offset at −40 °C, 27 °C, 105 °C | Drift |
 |---|---|---|---|
-| nominal | 0 | +51.1 µV, +1.4 µV, −73.2 µV | 0.96 µV/°C |
-| sample 1 | 0 | +21.6 µV, −3.9 µV, −23.3 µV | 0.38 µV/°C |
-| sample 2 | −13 | +116.7 µV, +16.2 µV, −125.9 µV | 1.82 µV/°C |
+| nominal | 0 | +35.3 µV, +2.9 µV, −42.4 µV | 0.58 µV/°C |
+| sample 1 | −3 | +80.9 µV, +14.7 µV, −48.5 µV | 0.99 µV/°C |
+| sample 2 | −6 | +26.8 µV, −9.5 µV, −65.0 µV | 0.71 µV/°C |
 
-Over the 30 samples at tt the drift spans 0.25 µV/°C to 3.59 µV/°C, against 0.47 µV/°C to 2.17 µV/°C before the first stage was resized for the input range. The cause of that rise has not been traced. The stretch limit of 5 µV/°C holds for every sample. The nominal circuit drifts by the first stage's own balance error, since its code is 0. The re-trim section shows the same 30 samples with the code held and with a new code at each temperature.
+Over the 30 samples at tt the drift spans 0.08 µV/°C to 1.55 µV/°C (sample 6, code −39), with a mean of 0.65 µV/°C, against 0.25 µV/°C to 3.59 µV/°C with the second release's first stage. The stretch limit of 5 µV/°C holds for every sample. A trimmed sample drifts by its own offset's drift and by the drift of its code's weight. The LSB falls by about 4% from 25 °C to 105 °C (36.5 µV to 35.0 µV at tt), so the weight of a code drifts by about 0.02 µV/°C a code. The second release's worst sample (−3.38 mV before trim, code −89) drifted by 3.59 µV/°C, of which 2.19 µV/°C came from its code's weight, and the smaller spread of the present first stage keeps the codes below 40. The drift testbench prints both parts (`untrimmed_uv_per_c` and `trim_uv_per_c`), and the design note on the drift of the trimmed samples gives the trace. The nominal circuit drifts by the first stage's own balance error, since its code is 0. The re-trim section shows 30 samples with the code held and with a new code at each temperature.
 
-Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt` (nominal) and `--samples 30`, commit b019085.
+Runs: `signoff sim datasheet/coifa_curves.toml drift --corner tt` (nominal, commit 95519d4) and `--samples 30` (netlists of commit 2602d15).
 
 ## Real-number model
 
-`model/coifa_model.sv` holds the amplifier around the unchanged controller. The input-referred offset is the offset at code 0 plus the weight of every trim bit that is on, plus the offset added by the release. In hold the output follows vcm plus that offset, and after `hold` falls it runs as vcm + Vos (1 + A (1 − exp(−2π f_u t / A))), clipped to the rails. The comparator decides the sign of the output less vcm and its own threshold at the rising edge of `strobe`. The `model` testbench of the sign-off takes every parameter from block simulations at the same corner and prints them, and the model's frozen code equals the transistors' at all four corners in the run above. The model's records (`make model-records`) are in `doc/records/`.
+`model/coifa_model.sv` holds the amplifier around the unchanged controller. The input-referred offset is the offset at code 0 plus the weight of every trim bit that is on, plus the offset added by the release. In hold the output follows vcm plus that offset and the amplifier's input-referred noise, and after `hold` falls it runs as vcm + Vos (1 + A (1 − exp(−2π f_u t / A))) plus the open-loop response to the noise, clipped to the rails. The noise is a seeded sequence with the density of a `.noise` run at the corner (see the noise section). The comparator decides the sign of the output less vcm and its own threshold at the rising edge of `strobe`. The `model` testbench of the sign-off takes every parameter from block simulations at the same corner and prints them, and the model's frozen code equals the transistors' at all four corners in the run above. The model's records (`make model-records`) are in `doc/records/`.
 
 ## Layout
 
@@ -270,9 +288,9 @@ Every analog block is drawn, and each is signed off by a configuration of its ow
 
 | Block | Size | Area |
 |---|---|---|
-| coifa_core (stage 1 and both trim DACs) | 168.36 µm by 264.33 µm | 44,503 µm² |
-| coifa_bias | 160.36 µm by 163.95 µm | 26,291 µm² |
-| coifa_stage2 | 65.45 µm by 28.78 µm | 1,883.5 µm² |
+| coifa_core (stage 1 and both trim DACs) | 168.36 µm by 319.63 µm | 53,813 µm² |
+| coifa_bias | 187.00 µm by 168.95 µm | 31,593 µm² |
+| coifa_stage2 | 80.45 µm by 43.33 µm | 3,485.7 µm² |
 | coifa_comparator | 38.05 µm by 56.05 µm | 2,132.5 µm² |
 | coifa_switches | 26.53 µm by 26.38 µm | 699.7 µm² |
 

@@ -130,7 +130,7 @@ The comparator's decision is sampled at the rising edge that starts the next ste
 
 ![Calibration of mismatch sample 2 at tt](calibration_tt.png)
 
-The plot shows the output about vcm, the trim code and the comparator decisions of mismatch sample 2 at tt, made by `make plot` at commit b019085, whose calibration of that sample gave the same figures as the run above (code −12, 100 cycles, −19.7 µV). From clock 335 the input steps to 0.2 V and then 0.7 V, which takes the output off the plot's scale.
+The plot shows the output about vcm, the trim code and the comparator decisions of mismatch sample 2 at tt, made by `scripts/plot_calibration.py` from that sample's calibration in the run above (code −6, 91 cycles, −9.5 µV). From clock 335 the input steps to 0.2 V and then 0.7 V, which takes the output off the plot's scale.
 
 ## Re-trim
 
@@ -177,7 +177,7 @@ The curve shows the offset of 30 mismatch samples at tt from −40 °C to 105 °
 
 ## Typical characteristics
 
-Every curve below is made by `make curves`, which runs the testbenches of `datasheet/coifa_curves.toml` with `signoff sim` and plots them with `scripts/plot_curves.py`. Every block is simulated from its extracted netlist, as in the sign-off. The figures come from the run of commit b019085. The corners are those of the sign-off: tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C), ss_hot (1.7 V, 105 °C) and ff_hot (1.9 V, 105 °C).
+Every curve below is made by `make curves`, which runs the testbenches of `datasheet/coifa_curves.toml` with `signoff sim` and plots them with `scripts/plot_curves.py`. Every block is simulated from its extracted netlist, as in the sign-off. Each curve names the run that made it. The corners are those of the sign-off: tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C), ss_hot (1.7 V, 105 °C) and ff_hot (1.9 V, 105 °C).
 
 ### Loop gain and phase
 
@@ -201,11 +201,11 @@ The follower input steps from 0.2 V to 0.7 V at 2 µs and back at 3 µs, through
 
 | Corner | Settling to 0.1%, rising step |
 |---|---|
-| tt | 66.0 ns |
-| ss_hot | 78.9 ns |
-| ff_hot | 59.2 ns |
+| tt | 50.0 ns |
+| ss_hot | 62.2 ns |
+| ff_hot | 67.4 ns |
 
-Run: `signoff sim datasheet/coifa_curves.toml step --corner tt,ss_hot,ff_hot`, commit b019085.
+Run: `signoff sim datasheet/coifa_curves.toml step --corner tt,ss_hot,ff_hot`, commit 95519d4.
 
 ### Supply and common-mode rejection
 
@@ -215,11 +215,11 @@ Both are taken on the follower at 0.45 V. For PSRR the AC source is on vdd. For 
 
 | Corner | PSRR at DC | CMRR at DC |
 |---|---|---|
-| tt | 65.4 dB | 107.8 dB |
-| ss_cold | 62.0 dB | 95.1 dB |
-| ff_hot | 65.6 dB | 95.2 dB |
+| tt | 69.3 dB | 105.9 dB |
+| ss_cold | 65.5 dB | 96.7 dB |
+| ff_hot | 69.9 dB | 92.8 dB |
 
-Run: `signoff sim datasheet/coifa_curves.toml rejection --corner tt,ss_cold,ff_hot`, commit b019085.
+Run: `signoff sim datasheet/coifa_curves.toml rejection --corner tt,ss_cold,ff_hot`, commit 95519d4.
 
 ### Input-referred noise
 

@@ -173,7 +173,7 @@ Mismatch samples 1 and 2 re-trim to within −46.6 µV to +20.3 µV in 67 cycles
 
 ![Offset after a 27 C trim against temperature for 30 mismatch samples at tt, with the 27 C code held and with the code nearest the null at each temperature](retrim_drift.png)
 
-The curve shows the offset of 30 mismatch samples at tt from −40 °C to 105 °C, on the left with the code of a 27 °C trim held, and on the right with the code nearest the null at each temperature. The right-hand curves stand in for a re-trim at each temperature. They are not transient re-trims, but the codes that a static trim search over the codes around the 27 °C code finds at each temperature, and a re-trim freezes within 1 LSB of that null. With the 27 °C code held, 15 of the 30 samples pass 100 µV and five pass 150 µV at the ends of the range, the worst by −276.5 µV at 105 °C (sample 23). With the nearest code at each temperature every sample stays within 21.1 µV. The code moves by at most 8 LSB from its 27 °C value (sample 23), and the controller's bench re-trims a change of 8 LSB in at most 67 clocks. Run: `signoff sim datasheet/coifa_curves.toml retrim_drift --corner tt --samples 30` (`make curves`), commit 39e05ce.
+The curve shows the offset of 30 mismatch samples at tt from −40 °C to 105 °C, on the left with the code of a 27 °C trim held, and on the right with the code nearest the null at each temperature. The right-hand curves stand in for a re-trim at each temperature. They are not transient re-trims, but the codes that a static trim search over the codes around the 27 °C code finds at each temperature, and a re-trim freezes within 1 LSB of that null. With the 27 °C code held, 29 of the 30 samples stay within 100 µV and every one within 150 µV over the range, the worst by −112.9 µV (sample 6, code −39). With the second release's first stage 15 samples stayed within 100 µV and the worst reached −276.5 µV. With the nearest code at each temperature every sample stays within 20.3 µV. The code moves by at most 3 LSB from its 27 °C value (sample 6), and a re-trim of up to 16 LSB takes at most 67 clocks. Run: `signoff sim datasheet/coifa_curves.toml retrim_drift --corner tt --samples 30 -j 6` (the bench of `make curves`), commit 95519d4.
 
 ## Typical characteristics
 

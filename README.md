@@ -42,11 +42,11 @@ Every row of the specification with its limit and the worst figure over its corn
 | offset_cal_stretch (stretch) | ≤ 100 µV | −11.2 µV | ff_hot | extracted blocks |
 | trim_cover (30 samples) | ≥ 1.2 | 5.75 | ss_hot, sample 6 | extracted blocks |
 | dc_gain | ≥ 80 dB | 95.1 dB | ss_hot | extracted blocks |
-| ugf | ≥ 30 MHz | 33.5 MHz | ff_hot | extracted blocks |
-| phase_margin | ≥ 60° | 67.9° | ss_cold, ff_hot | extracted blocks |
+| ugf (follower at 0.45 V, input driven through 100 Ω) | ≥ 30 MHz | 33.5 MHz | ff_hot | extracted blocks |
+| phase_margin (follower at 0.45 V, input driven through 100 Ω) | ≥ 60° | 67.9° | ss_cold, ff_hot | extracted blocks |
 | settling | ≤ 100 ns | 67.4 ns | ff_hot | extracted blocks |
 | supply_power | ≤ 1.3 mW | 0.921 mW | tt | extracted blocks |
-| startup | ≤ 10 µs | 1.14 µs | ss_cold | extracted blocks |
+| startup (with the bench current present from the start of the ramp) | ≤ 10 µs | 1.14 µs | ss_cold | extracted blocks |
 | drift (stretch) | ≤ 5 µV/°C | 0.58 µV/°C | tt | extracted blocks |
 | model_agreement | ≤ 2 codes | 0 at every corner | | model against extracted blocks |
 | logic_bench | 0 errors | 0 of 16,431 cases | | model and RTL |

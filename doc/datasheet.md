@@ -92,11 +92,11 @@ Each row is judged by the sign-off at tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 
 | Offset before trim, nominal (reported only) | none | +2.9 µV | +117.4 µV | +57.3 µV | −169.7 µV | extracted blocks |
 | Trim reach over pre-trim offset, worst of 30 samples | ≥ 1.2 | 6.59 | 5.94 | 5.75 | 6.26 | extracted blocks |
 | Open-loop DC gain, output at 0.45 V | ≥ 80 dB | 99.2 dB | 100.9 dB | 95.1 dB | 96.1 dB | extracted blocks |
-| Unity-gain frequency | ≥ 30 MHz | 45.6 MHz | 72.9 MHz | 43.8 MHz | 33.5 MHz | extracted blocks |
-| Phase margin as a follower | ≥ 60° | 76.9° | 67.9° | 75.3° | 67.9° | extracted blocks |
+| Unity-gain frequency, follower at 0.45 V, input driven through 100 Ω | ≥ 30 MHz | 45.6 MHz | 72.9 MHz | 43.8 MHz | 33.5 MHz | extracted blocks |
+| Phase margin as a follower at 0.45 V, input driven through 100 Ω | ≥ 60° | 76.9° | 67.9° | 75.3° | 67.9° | extracted blocks |
 | Settling of a 0.2 V to 0.7 V step to 0.1% | ≤ 100 ns | 50.0 ns | 62.1 ns | 62.2 ns | 67.4 ns | extracted blocks |
 | Supply power outside calibration | ≤ 1.3 mW | 0.921 mW | | | | extracted blocks |
-| Start-up, supply ramp to output within 1 mV | ≤ 10 µs | 0.99 µs | 1.14 µs | 1.11 µs | 1.01 µs | extracted blocks |
+| Start-up, supply ramp to output within 1 mV, with the bench current present from the start of the ramp | ≤ 10 µs | 0.99 µs | 1.14 µs | 1.11 µs | 1.01 µs | extracted blocks |
 | Input-referred noise at 1 kHz, follower at 0.45 V | ≤ 80 nV/√Hz | 52.5 nV/√Hz | | 52.9 nV/√Hz | 53.2 nV/√Hz | extracted blocks |
 | Input-referred noise at 1 MHz | ≤ 18 nV/√Hz | 15.2 nV/√Hz | | 17.6 nV/√Hz | 17.7 nV/√Hz | extracted blocks |
 | Frozen code moved by the amplifier's noise, largest of 100 seeds | ≤ 1 code | 0 | 0 | 0 | 0 | model with the density of the extracted blocks |
@@ -181,7 +181,7 @@ Every curve below is made by `make curves`, which runs the testbenches of `datas
 
 ### Loop gain and phase
 
-The follower loop is broken by Middlebrook's voltage and current injection between the output and the inverting input, with the input at 0.45 V.
+The follower loop is broken by Middlebrook's voltage and current injection between the output and the inverting input, with the input at 0.45 V, driven through 100 Ω. Unity-gain frequency and phase margin fall as the source resistance at inp rises, because the input pair's gate capacitance is part of the loop, so the rows hold for the 100 Ω source of the loop testbench.
 
 ![Loop gain and phase at ff_hot, ss_hot and ss_cold](loop_gain.png)
 

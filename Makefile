@@ -12,7 +12,7 @@ RUNS    := build/signoff/coifa.sim.calibration/spec/calibration
 # the four figures that make calibrate prints from each run's log
 FIGURES := '^(offset_pre_uv|code|cycles|offset_uv) *='
 
-.PHONY: all cosim rtl model layout extract check calibrate plot layout-plot test crossings model-records noise-crosscheck flow curves clean
+.PHONY: all cosim rtl model layout layout-rules extract check calibrate plot layout-plot test crossings model-records noise-crosscheck flow curves clean
 
 all: cosim
 
@@ -29,6 +29,10 @@ layout: $(LAYOUTS)
 
 build/layout/coifa_%.gds: layout/coifa_%.py layout/devices.py
 	$(KLAYOUT_PYTHON) $< $@
+
+# the kit's lvtn.4b and licon.15, which the sign-off's DRC deck does not run
+layout-rules: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) scripts/check_layout_rules.py $(LAYOUTS)
 
 build/layout/coifa_core.gds build/layout/coifa_bias.gds: layout/stage1.py layout/trimdac.py
 build/layout/coifa_comparator.gds: layout/stage1.py
@@ -75,7 +79,7 @@ layout-plot: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(filter-out $(LAYOUT),$(LAYOUTS)) doc/coifa_blocks_layout.png --width 900
 
 # the whole sign-off, every configuration even after a failure; signoff/pending lists what is still open
-test: cosim rtl model check layout extract
+test: cosim rtl model check layout layout-rules extract
 	@echo "pending items:"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 

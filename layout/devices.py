@@ -48,6 +48,8 @@ POLY_EXT = 0.15       # gate poly past diffusion (poly.8: 0.13)
 GATE_GAP = 0.25       # diffusion edge to the gate contact bar
 BAR_H = 0.40          # gate contact bar (poly, npc)
 IMPLANT = 0.125       # nsdm / psdm around diffusion and tap
+LVTN_GATE = 0.18      # lvtn past the diffusion edges that the gates cross (lvtn.4b: enclosure of the gate)
+NPC_CT = 0.115        # npc around a poly contact (licon.15: 0.1)
 NWELL_PDIFF = 0.20    # nwell around p-diffusion (difftap.8: 0.18)
 NWELL_NTAP = 0.20     # nwell around n-tap (difftap.10: 0.18)
 SD_MET1_W = 0.23      # source/drain met1 column: mcon + 0.03 a side
@@ -179,7 +181,7 @@ def stack(c, x, y, bottom, top, nx=1, ny=1):
     if bottom == "poly":
         a = _cuts_at(c, "licon", x, y, nx, ny)
         pad(c, "poly", a, 0.08)
-        c.rect("npc", grow(a, 0.115))
+        c.rect("npc", grow(a, NPC_CT))
         arrays.setdefault("li", []).append((a, 0.08))
     for lo in levels[:-1]:
         cut = CUT_ABOVE[lo]
@@ -221,7 +223,7 @@ def mos(c, x, y, kind="nmos", w=1.0, l=0.15, nf=1, lvt=False, hvt=False, gate="t
     if implant:
         c.rect("nsdm" if kind == "nmos" else "psdm", grow(dl, IMPLANT))
     if lvt:
-        c.rect("lvtn", grow(dl, 0.0) if w >= 0.38 else grow(dl, 0, (0.38 - w) / 2))
+        c.rect("lvtn", grow(dl, 0, max(LVTN_GATE, (0.38 - w) / 2)))
     if hvt:
         c.rect("hvtp", grow(dl, 0.0) if w >= 0.38 else grow(dl, 0, (0.38 - w) / 2))
     # source / drain columns: licon, li, mcon, met1
@@ -257,7 +259,7 @@ def mos(c, x, y, kind="nmos", w=1.0, l=0.15, nf=1, lvt=False, hvt=False, gate="t
                                gb.right, bar.top if up else gb.top))
         c.rect("poly", bar)
         a = cut_array(c, "licon", bar, 0.08)
-        c.rect("npc", grow(a, 0.115))
+        c.rect("npc", grow(a, NPC_CT))
         li = c.rect("li", box(a.left - 0.08, a.bottom - 0.08, a.right + 0.08, a.top + 0.08))
         lil = c.to_local(li)
         m = cut_array(c, "mcon", lil)

@@ -121,6 +121,8 @@ Each block is drawn by a script in `layout/` with `klayout.db`, from rectangles 
 
 The PNGs are made by `make layout-plot` (`scripts/plot_layout.py`).
 
+The drc check of the sign-off runs the kit's KLayout deck `sky130A_mr.drc` and Magic's full rules. That deck has no rule for lvtn around a gate (lvtn.4b, 0.18 µm) or for npc around a poly contact (licon.15, 0.1 µm), and Magic's rules do not report either. `make layout-rules` (`scripts/check_layout_rules.py`), which `make test` runs before the sign-off, checks both rules on every block's GDS, with the values of the kit's periphery rules. `layout/devices.py` and `layout/stage1.py` draw lvtn 0.18 µm past the diffusion edges that the gates cross, and npc 0.115 µm around every poly contact.
+
 Magic extracts every unit and finger as a device of its own (1,030 devices in the core, 814 in the bias), which makes a calibration transient too slow for CI. `make extract` therefore runs `signoff extract` on both and merges each set of parallel transistors into one device with `m` and `mult` equal to their count (`layout/merge_parallel.py`, 114 devices in the core and 21 in the bias), keeping every extracted capacitor. The three small blocks are simulated from Magic's netlist as it is.
 
 ## Calibration at the typical corner
@@ -195,8 +197,8 @@ Each command builds what it needs from source on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make calibrate` | builds the cosimulation library of the controller, draws and extracts the blocks, and calibrates at tt (nominal circuit and samples 1 to 4), printing the pre-trim offset, frozen code, cycles and calibrated offset of each |
-| `make test` | builds the controller, lints and synthesises it, runs the unit tests, draws every block and extracts the core and the bias, prints `signoff/pending` and runs `signoff run` on the five block configurations and on `signoff/coifa.toml` |
-| `make layout`, `make extract` | every block's GDS, and the merged extracted netlists of the core and the bias |
+| `make test` | builds the controller, lints and synthesises it, runs the unit tests, draws every block, checks lvtn.4b and licon.15 on them, extracts the core and the bias, prints `signoff/pending` and runs `signoff run` on the five block configurations and on `signoff/coifa.toml` |
+| `make layout`, `make layout-rules`, `make extract` | every block's GDS, the check of lvtn.4b and licon.15 on them, and the merged extracted netlists of the core and the bias |
 | `make plot`, `make layout-plot` | the calibration plot and the layout plots in `doc/` |
 | `make model`, `make model-records` | the model's runner, and the model's records in `doc/records/`, which include the DAC linearity of 30 mismatch samples (outside CI, about 2 minutes on 2 cores) |
 | `make -C rtl bench`, `make -C rtl reset`, `make flow` | the controller's bench around the model, its reset test, and its OpenROAD flow into `build/flow` |
@@ -218,7 +220,7 @@ The controller keeps its code after a calibration. A system that stores the code
 | Yosys with `read_slang` | synthesis check of the controller, and synthesis in the flow |
 | OpenROAD and its flow scripts under `$FLOW_HOME` | place and route of the controller on sky130hd, timed at the slow and fast corners |
 | SKY130 PDK under `$PDK_ROOT` | transistor models, and the `sky130_fd_sc_hd` cells that drive the switches and, in the calibration testbench, the trim bits |
-| KLayout's Python module (`$PYTHON_EXE`) | draws every block and the layout plots |
+| KLayout's Python module (`$PYTHON_EXE`) | draws every block and the layout plots, and checks lvtn.4b and licon.15 on the blocks |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 | merges the extracted netlists; `make plot` installs matplotlib and NumPy into `build/venv` |
 

@@ -48,7 +48,7 @@ POLY_EXT = 0.15       # gate poly past diffusion (poly.8: 0.13)
 GATE_GAP = 0.25       # diffusion edge to the gate contact bar
 BAR_H = 0.40          # gate contact bar (poly, npc)
 IMPLANT = 0.125       # nsdm / psdm around diffusion and tap
-LVTN_GATE = 0.18      # lvtn past the diffusion edges that the gates cross (lvtn.4b: enclosure of the gate)
+VT_GATE = 0.18        # lvtn / hvtp past the diffusion edges that the gates cross (lvtn.4b, hvtp.3: enclosure of the gate)
 NPC_CT = 0.115        # npc around a poly contact (licon.15: 0.1)
 NWELL_PDIFF = 0.20    # nwell around p-diffusion (difftap.8: 0.18)
 NWELL_NTAP = 0.20     # nwell around n-tap (difftap.10: 0.18)
@@ -222,10 +222,9 @@ def mos(c, x, y, kind="nmos", w=1.0, l=0.15, nf=1, lvt=False, hvt=False, gate="t
     dl = box(x, y, x + length, y + w)
     if implant:
         c.rect("nsdm" if kind == "nmos" else "psdm", grow(dl, IMPLANT))
-    if lvt:
-        c.rect("lvtn", grow(dl, 0, max(LVTN_GATE, (0.38 - w) / 2)))
-    if hvt:
-        c.rect("hvtp", grow(dl, 0.0) if w >= 0.38 else grow(dl, 0, (0.38 - w) / 2))
+    for layer, on in (("lvtn", lvt), ("hvtp", hvt)):
+        if on:
+            c.rect(layer, grow(dl, 0, max(VT_GATE, (0.38 - w) / 2)))
     # source / drain columns: licon, li, mcon, met1
     sd = []
     for i in range(nf + 1):

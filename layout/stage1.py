@@ -12,7 +12,8 @@ import devices  # noqa: E402
 from devices import write_gds  # noqa: E402
 from devices import (Canvas, box, cap_mim, cut_array, grow, label, mos, new_layout, pad,  # noqa: E402
                      rect, res_high_po, stack, tap, wire, BAR_H, DIFF_CT_GATE, DIFF_ENC_CT,
-                     GATE_GAP, IMPLANT, LVTN_GATE, NPC_CT, NWELL_NTAP, NWELL_PDIFF, POLY_EXT, RPM_W, SD, TAP_H)
+                     GATE_GAP, IMPLANT, NPC_CT, NWELL_NTAP, NWELL_PDIFF, POLY_EXT, RPM_W, SD, TAP_H,
+                     VT_GATE)
 
 # the stage-1 schematic's devices: type, total width, length, fingers (um)
 SIZES = {
@@ -67,7 +68,7 @@ def finger_row(c, x, y, kind, w, l, gates, lvt=False, bottom=()):
     c.rect("diff", dl)
     c.rect("nsdm" if kind == "nmos" else "psdm", grow(dl, IMPLANT))
     if lvt:
-        c.rect("lvtn", grow(dl, 0, LVTN_GATE))
+        c.rect("lvtn", grow(dl, 0, VT_GATE))
 
     cols = []
     for i in range(nf + 1):
@@ -100,7 +101,7 @@ def finger_row(c, x, y, kind, w, l, gates, lvt=False, bottom=()):
         li = c.to_local(c.rect("li", grow(a, 0.08)))
         m = cut_array(c, "mcon", li)
         bars.append((gates[i], c.to_local(pad(c, "met1", m, 0.06))))
-        n = npc.setdefault(up, [a.left - NPC_CT, a.right + NPC_CT, yb])
+        n = npc.setdefault(up, [bar.left, bar.right, yb])
         n[0], n[1] = min(n[0], bar.left, a.left - NPC_CT), max(n[1], bar.right, a.right + NPC_CT)
         i = j + 1
     # one npc strip a side, since bars closer than the npc spacing would otherwise leave slivers

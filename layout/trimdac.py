@@ -17,8 +17,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (Canvas, box, cut_array, label, mos, new_layout, rect, stack, tap,  # noqa: E402
-                     wire, IMPLANT, SD, GATE_GAP, BAR_H)
+from devices import (Canvas, box, cut_array, grow, label, mos, new_layout, rect, stack, tap,  # noqa: E402
+                     wire, IMPLANT, NPC_CT, SD, GATE_GAP, BAR_H)
 
 BITS = 8
 UNIT_W, UNIT_L = 0.8, 20.0           # one DAC unit, pfet_01v8
@@ -114,7 +114,7 @@ def _poly_column(c, x1, y1, y2, metal):
     """A column of poly contacts with its licons at x1..x1+0.17 between y1 and y2, li over
     them, and with metal a 0.4 um met1 column. Returns the top box (local)."""
     a = cut_array(c, "licon", box(x1, y1 + 0.08, x1 + 0.17, y2 - 0.08))
-    rect(c, "npc", a.left - 0.115, a.bottom - 0.115, a.right + 0.115, a.top + 0.115)
+    c.rect("npc", grow(a, NPC_CT))
     li = box(a.left, a.bottom - 0.08, a.right, a.top + 0.08)
     c.rect("li", li)
     if not metal:

@@ -10,15 +10,21 @@ cell, or a violation, ends with exit status 1; each violation is printed with it
 
     check_layout_rules.py build/layout/coifa_core.gds [...]
 """
+import os
 import sys
 
 import klayout.db as db
 
-LAYERS = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "lvtn": (125, 44)}
-# rule, the enclosing layer, the enclosed shapes (as a function of the layers), minimum enclosure (um)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from devices import GDS  # noqa: E402
+
+LAYERS = ("diff", "poly", "licon", "npc", "lvtn")
+# rule, the enclosing layer, the enclosed shapes (as a function of the layers), minimum enclosure (um),
+# and whether only shapes that touch the enclosing layer are its (lvtn marks some gates; every poly
+# contact needs npc)
 RULES = (
-    ("lvtn.4b", "lvtn", lambda r: r["diff"] & r["poly"], 0.18),
-    ("licon.15", "npc", lambda r: r["licon"] & r["poly"], 0.10),
+    ("lvtn.4b", "lvtn", lambda r: r["diff"] & r["poly"], 0.18, True),
+    ("licon.15", "npc", lambda r: r["licon"] & r["poly"], 0.10, False),
 )
 SHOWN = 5
 
@@ -30,8 +36,8 @@ def regions(path):
     if len(tops) != 1:
         raise SystemExit(f"{path}: {len(tops)} top cells, expected one")
     out = {}
-    for name, (layer, purpose) in LAYERS.items():
-        index = ly.find_layer(layer, purpose)
+    for name in LAYERS:
+        index = ly.find_layer(*GDS[name])
         out[name] = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
         out[name].merge()
     return ly.dbu, tops[0].name, out
@@ -43,12 +49,13 @@ def main(paths):
     failed = False
     for path in paths:
         dbu, top, r = regions(path)
-        for rule, outer, inner, enc in RULES:
+        for rule, outer, inner, enc, marked_only in RULES:
             shapes = inner(r)
             pairs = r[outer].enclosing_check(shapes, round(enc / dbu), False, db.Metrics.Euclidian)
-            # a marked shape wholly outside the enclosing layer is no enclosure either
-            outside = shapes.interacting(r[outer]).not_inside(r[outer]) if rule == "lvtn.4b" else \
-                shapes.not_inside(r[outer])
+            # a shape of the rule that the enclosing layer only partly covers, or not at all, is no enclosure
+            # either
+            own = shapes.interacting(r[outer]) if marked_only else shapes
+            outside = own.not_inside(r[outer])
             n = pairs.count() + outside.count()
             places = [f"({p.first.p1.x * dbu:.3f}, {p.first.p1.y * dbu:.3f})" for p in pairs.each()][:SHOWN]
             places += [f"({b.bbox().left * dbu:.3f}, {b.bbox().bottom * dbu:.3f})"

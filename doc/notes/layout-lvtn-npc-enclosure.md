@@ -4,4 +4,4 @@ The blocks drawn for the second release passed the drc check of the sign-off, ye
 
 Cause: `mos()` in `layout/devices.py` and `finger_row()` in `layout/stage1.py` drew the lvtn box equal to the diffusion, so lvtn ended where each gate crosses the diffusion's edge. The npc strip that `finger_row()` draws over its gate contact bars ended at the ends of the bars, and a bar's licons sit as little as 0.08 µm inside its ends.
 
-Fix: both draw lvtn 0.18 µm past the diffusion edges that the gates cross (`LVTN_GATE`), and the npc strip reaches 0.115 µm past the outer licons (`NPC_CT`). The outlines of the blocks did not change, and the three blocks passed the sign-off's drc and lvs again. `scripts/check_layout_rules.py`, run by `make layout-rules` in `make test`, checks both rules on every block; on the earlier GDS it found the same 212, 56, 10 and 2.
+Fix: both draw lvtn 0.18 µm past the diffusion edges that the gates cross (`VT_GATE`), and the npc strip reaches 0.115 µm past the outer licons (`NPC_CT`). The outlines of the blocks did not change, and the three blocks passed the sign-off's drc and lvs again. `scripts/check_layout_rules.py`, run by `make layout-rules` in `make test`, checks both rules on every block; on the earlier GDS it found the same 212, 56, 10 and 2.
